@@ -1,0 +1,26 @@
+Ishwake at typical: -6 dBFS 62.5 kHz sine over 512 clocks
+.include ../circuits/ishwake.spice
+.include harness.inc
+
+* -6 dBFS is 250 mV peak differential; 62.5 kHz is 512 clocks a period
+Vinp inp_src 0 sin({vdd/2} 0.125 62.5k 1u)
+Vinn inn_src 0 sin({vdd/2} -0.125 62.5k 1u)
+Vpd pd_src 0 0
+
+* start from zero integrator states instead of simulating power-down
+.ic v(xdut.out1p)={vdd/2} v(xdut.out1n)={vdd/2} v(xdut.out2p)={vdd/2} v(xdut.out2n)={vdd/2}
+
+.control
+save v(qload) v(xdut.out1p) v(xdut.out1n)
+tran 0.1n 17.05u
+rusage time
+wrdata stream.txt v(qload)
+
+* first integrator peak, differential
+let first = v(xdut.out1p) - v(xdut.out1n)
+meas tran first_max max first from=1u to=17u
+meas tran first_min min first from=1u to=17u
+let first_peak = max(abs(first_max), abs(first_min))
+echo "int1_peak_v = $&first_peak"
+.endc
+.end
