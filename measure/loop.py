@@ -9,8 +9,8 @@ def phase_margin(frequency, gain):
     """Least phase margin in degrees over every downward unity crossing of the loop gain.
 
     gain is the complex return ratio T, whose closed loop is stable with margin
-    180 + angle(T) at a crossing. The phase is unwrapped from the first point,
-    taken in (-180, 180]. Returns (margin, crossing frequency).
+    180 + angle(T) at a crossing, taken into (-180, 180]. The phase is
+    unwrapped from the first point. Returns (margin, crossing frequency).
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -31,7 +31,7 @@ def phase_margin(frequency, gain):
         log_f = np.log10(frequency[index]) + share * (
             np.log10(frequency[index + 1]) - np.log10(frequency[index]))
         crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
-        margin = 180.0 + crossing_phase
+        margin = (180.0 + crossing_phase + 180.0) % 360.0 - 180.0
         if worst is None or margin < worst[0]:
             worst = (float(margin), float(10.0 ** log_f))
     return worst

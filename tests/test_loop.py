@@ -22,7 +22,14 @@ def test_two_pole_loop_known_margin():
 def test_inverted_loop_has_no_margin():
     frequency = np.logspace(0, 10, 4001)
     margin, _ = phase_margin(frequency, -two_pole(frequency, 1e4, 1e3, 1e7))
-    assert margin < 0 or margin > 180
+    assert margin == pytest.approx(-90 - np.degrees(np.arctan(0.7862)), abs=0.3)
+
+
+def test_margin_is_wrapped_after_a_full_turn_of_phase():
+    frequency = np.array([1.0, 2.0, 3.0])
+    gain = np.array([10.0, 0.1, 0.05]) * np.exp(1j * np.radians([170.0, 280.0, 300.0]))
+    margin, _ = phase_margin(frequency, gain)
+    assert -180.0 < margin <= 180.0
 
 
 def test_worst_of_two_crossings_in_either_order():
