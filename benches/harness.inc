@@ -1,10 +1,13 @@
 * Whole-modulator harness: supplies, reference, clock, input resistors, DUT and load flop.
 * The including deck drives nodes inp_src, inn_src and pd_src.
+.include reference.inc
 
-* supplies, with the reference on its own source so that its overhead is not counted
+* supplies; the reference and the bench's kit cells have their own, so that
+* only the IP's current is counted on VDDA and VDDD
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 VREF vref 0 {vdd}
+VBENCH vbench 0 {vddd}
 Xref vref ibias_src reference
 Vibias ibias_src ibias 0
 
@@ -14,12 +17,13 @@ Rinn inn_src inn 1k
 
 * clock and power-down through kit cells from 100 ps edges
 Vclk clk_src 0 pulse(0 {vddd} 0 100p 100p 15.525n 31.25n)
-Xclkbuf clk clk_src vddd 0 sg13g2_buf_4
-Xpdbuf pd pd_src vddd 0 sg13g2_buf_1
+Xclkbuf clk clk_src vbench 0 sg13g2_buf_4
+Xpdbuf pd pd_src vbench 0 sg13g2_buf_1
 
 XDUT vdda 0 vddd 0 inp inn clk pd ibias dout ishwake
 
 * DOUT load: a kit flop on the rising edge
-Xload qload qload_n clk dout vddd vddd 0 sg13g2_dfrbp_1
+Xload qload qload_n clk dout vbench vbench 0 sg13g2_dfrbp_1
 
-.options method=gear reltol=1e-4
+* reltol stays at its default, because 1e-4 took twice the CPU per clock
+.options method=gear

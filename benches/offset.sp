@@ -11,7 +11,7 @@ Vpd pd_src 0 0
 
 .control
 save v(qload)
-tran 0.1n 5.05u
+tran 1n 5.05u
 rusage time
 wrdata stream.txt v(qload)
 .endc

@@ -8,7 +8,7 @@ Vpd pd_src 0 {vddd}
 
 .control
 save i(vdda) i(vddd) i(vibias)
-tran 0.1n 2u
+tran 1n 2u
 meas tran ia avg i(vdda) from=1u to=2u
 meas tran id avg i(vddd) from=1u to=2u
 meas tran ir avg i(vibias) from=1u to=2u

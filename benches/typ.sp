@@ -12,7 +12,7 @@ Vpd pd_src 0 0
 
 .control
 save v(qload) v(xdut.out1p) v(xdut.out1n)
-tran 0.1n 17.05u
+tran 1n 17.05u
 rusage time
 wrdata stream.txt v(qload)
 

@@ -18,3 +18,130 @@ Bench reference sagging at ss_m40
    The bench's PMOS mirror for IBIAS delivered 6.4 uA at ss_m40 instead of
    about 9.4 uA, because the 8 um device left the output transistor out of
    saturation at 1.08 V and -40 C. The mirror is now 40 um wide.
+
+DAC reference lines still 5 to 14 % high
+   With equal fingers the bias block still delivers 5.4 times IBIAS on IN1
+   and 5.15 times on IP1 at tt (5.72 and 5.43 at ff_m40, 4.91 and 4.71 at
+   ss_m40), against 5.0. The cause is channel-length modulation: the long
+   mirror devices see drain voltages set by the receiving diodes, not by their
+   own diode, and in this kit a long device has a gm/gds of only 25 to 35. The
+   DAC divides by exactly two, so I1 is 27.4 uA at tt instead of 25 uA and full
+   scale is about 10 % large. This is open. Cascoded or drain-matched mirrors
+   are the fix, within the 1.08 V headroom.
+
+DAC1 noise dominated by the reference chain
+   The .noise run of DAC1 with the bias block and the bench reference
+   (dac_noise) gives 220 nV/rtHz input-referred at ss_125 and 224 nV/rtHz at
+   ss_m40, averaged over 1 kHz to 250 kHz, against a 45 nV/rtHz budget. The
+   DAC alone contributes 36 nV/rtHz. The rest is the bench reference mirror
+   (158 nV/rtHz) and the bias block's NMOS reference (143 nV/rtHz), which the
+   source and sink both copy, so their noise adds in phase, with a gain of 5
+   from IBIAS to the differential output current. About 60 % of it is 1/f
+   noise, which the bitstream partly moves out of band, so the static-D run
+   overstates it. This is open and bears on the SNDR row of the model. A
+   quieter reference and bias chain is needed (degenerated mirrors, larger
+   reference current, or a filter that is bypassed at wake-up).
+
+First OTA
+---------
+
+Tail current 138 uA instead of 100 uA
+   The tail mirror fingers had different widths and the diode and mirror
+   drains sat at different voltages. Equal finger widths and matched series
+   power-down switches in the diode and mirror branches fixed it.
+
+First-stage gain only 26 dB
+   A long NMOS in this kit has a gm/gds of only 25 to 35 at these drain
+   voltages. NMOS cascodes, with their gates at 0.71 VDDA from a divider that
+   PD opens, raised the first stage to 40 dB and track the input common mode.
+
+Common-mode loop unstable near 2 MHz
+   The loop gain dipped and its phase swung about 200 deg, crossing -1. C1
+   closes a positive common-mode loop through the tail's finite impedance once
+   the 1 MOhm load-gate midpoint stops following above about 300 kHz. A
+   0.3 pF capacitor across each half of the midpoint fixed it.
+
+Phase margin 51 deg at ff_m40
+   Weak-inversion gm and the rppd-tracking bias spread the crossover from 45
+   to 155 MHz over the corners. Cc of 1.35 pF with a 1.2 kOhm nulling resistor
+   gives 58.7 deg at ff_m40, at the cost of 79 MHz crossover at tt.
+
+Reset switches too slow at ss_m40
+   With 1u/2u devices at mid-rail on 1.08 V, C1 still held 0.25 V after
+   100 ns. Switches of 4 um (NMOS) and 8 um (PMOS) clear it in about 100 ns.
+
+Output common mode 22 mV low at tt
+   The CMFB loop gain is only about 20 dB, so a change of load length moved the
+   output common mode. The sink mirror ratio went from 10 to 8, which brings
+   every corner within 12 mV of VDDA/2.
+
+Input-referred noise over budget
+   .noise at ss_125 gives a 12 nV/rtHz thermal floor but 21 to 26 nV/rtHz
+   averaged over the band, against a 10 nV/rtHz budget. Flicker noise of the
+   pair and of the PMOS loads dominates in similar shares. Four times the load
+   area was kept. Four times the pair area cut the 10 kHz noise from 64 to
+   53 nV/rtHz but took the ff_m40 phase margin to 40 deg, so it was reverted.
+   This is open. About ten times the gate area in pair and loads, with the
+   compensation redone for the larger VG capacitance, is the estimate.
+
+Second OTA and integrator
+-------------------------
+
+Supply current 545 uA
+   The tail mirror had L = 2 um against an L = 0.5 um diode. Every mirror
+   in OTA2 now has L = 1 um.
+
+Operating point failed at every corner but tt
+   The simulator fell back to a transient operating point with wrong node
+   voltages. reltol of 1e-4 with the bench's DC-feedback inductor caused it.
+   The OTA2 benches keep method=gear at the default reltol.
+
+Step bench spike at t = 0
+   A 1 MH DC-feedback inductor upset the first time step in ota2_step. 1 kH
+   drifts by only picoamps over the run.
+
+DAC2 step short of I2 Rz
+   ota2_step prints OTA2's output at T/4 after a DAC2 step, less the ideal
+   ramp, as a fraction of I2 Rz. The plan aims for 0.98 to 1.02. The first
+   cut gives 0.86 at tt with a stand-in DAC and less with the real one. To
+   ramp at I2/C2 the OTA needs an input error of about the ramp rate over its
+   bandwidth, which shows up as a shortfall of about 1/(2 pi fc Rz C2), 8 %
+   at 96 MHz. A larger Miller capacitor (0.79 pF, 67 MHz) gave 0.79, a smaller
+   one (0.54 pF, 96 MHz) 0.86, and more current in the first stage (122 MHz)
+   0.87 with the common-mode margin down to 44 deg. This is open. The model
+   will take the measured step, and a slightly larger Rz is the other fix.
+
+OTA2 outputs pulled to VSSA in power-down
+   The first OTA2 clamped its outputs to VSSA while powered down. Through the
+   reset switches, R2 and Rin, that drew about 17 uA a side from the input
+   driver. The clamps were removed, so the reset switches and resistors hold
+   both integrators at the input common mode.
+
+Comparator, clocking and DAC
+----------------------------
+
+Comparator hysteresis
+   Inputs of +/-1 mV were decided as the previous bit. The NAND SR latch
+   loaded the StrongARM outputs with a gate capacitance that depended on its
+   state. Inverters between the StrongARM and a NOR SR latch fixed it, and
+   0.1 mV now resolves correctly.
+
+Comparator kickback of 7 mV
+   With 4 um inputs the kickback at +/-0.2 V was 7 mV. 2 um inputs give
+   3.3 mV and still resolve 1 mV in 1.4 ns at ss_m40.
+
+DAC leakage in power-down
+   The long NMOS sink leaked 0.5 uA from OUTP at ff_125 with its gate at the
+   rail. Short-channel series switches cut it to 0.01 uA. The switch drop in
+   the output branch then cost 4.7 % of current at ss_m40, so matching
+   switches went into both reference branches.
+
+DAC source headroom
+   Body effect on the PMOS steering switches left the source 0.35 V at
+   ss_m40. Tying the switch well to the source node gives 0.39 V with
+   4/0.5 um switches and cut the output capacitance from 124 fF to 59 fF.
+
+D and DB skew of 33 ps
+   Q lags Q_N inside the kit flop. D from Q_N through an inv_2, DB from Q
+   through an inv_4 and a cross-coupled inv_1 pair bring the skew to 8 to
+   19 ps.

@@ -19,17 +19,27 @@ def test_two_pole_loop_known_margin():
     assert margin == pytest.approx(180 - 90 - np.degrees(np.arctan(0.7862)), abs=0.3)
 
 
-def test_inverted_loop_has_no_margin():
+def test_swapped_sign_fails():
     frequency = np.logspace(0, 10, 4001)
-    margin, _ = phase_margin(frequency, -two_pole(frequency, 1e4, 1e3, 1e7))
-    assert margin == pytest.approx(-90 - np.degrees(np.arctan(0.7862)), abs=0.3)
+    with pytest.raises(MeasurementError):
+        phase_margin(frequency, -two_pole(frequency, 1e4, 1e3, 1e7))
 
 
-def test_margin_is_wrapped_after_a_full_turn_of_phase():
+def test_climbing_phase_counts_its_distance_from_minus_one():
     frequency = np.array([1.0, 2.0, 3.0])
-    gain = np.array([10.0, 0.1, 0.05]) * np.exp(1j * np.radians([170.0, 280.0, 300.0]))
+    gain = np.array([10.0, 0.1, 0.05]) * np.exp(1j * np.radians([10.0, 130.0, 140.0]))
     margin, _ = phase_margin(frequency, gain)
-    assert -180.0 < margin <= 180.0
+    share = 20.0 / 40.0
+    assert margin == pytest.approx(180.0 - (10.0 + share * 120.0), abs=0.01)
+
+
+def test_phase_past_minus_180_is_a_negative_margin():
+    frequency = np.array([1.0, 2.0, 3.0, 4.0])
+    gain = np.array([100.0, 10.0, 0.1, 0.05]) * np.exp(
+        1j * np.radians([-10.0, -150.0, -300.0, -320.0]))
+    margin, crossing = phase_margin(frequency, gain)
+    assert margin == pytest.approx(180.0 - 225.0, abs=0.01)
+    assert 2.0 < crossing < 3.0
 
 
 def test_worst_of_two_crossings_in_either_order():
