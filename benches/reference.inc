@@ -8,6 +8,9 @@ Vsense sense 0 0
 
 * current into the mirror
 Fcopy diode 0 Vsense 1
+* gate decoupling; without it the controlled source and the diode alone stopped
+* wake at ss_m40 with a time step too small
+Cdiode diode VSUP 1p
 Xdiode diode diode VSUP VSUP sg13_lv_pmos w=40u l=2u ng=10 ad=12p as=12p pd=47u ps=47u
 Xout IOUT diode VSUP VSUP sg13_lv_pmos w=40u l=2u ng=10 ad=12p as=12p pd=47u ps=47u
 .ends reference

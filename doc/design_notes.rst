@@ -145,3 +145,21 @@ D and DB skew of 33 ps
    Q lags Q_N inside the kit flop. D from Q_N through an inv_2, DB from Q
    through an inv_4 and a cross-coupled inv_1 pair bring the skew to 8 to
    19 ps.
+
+Benches
+-------
+
+Wake-up runs stopped with a time step too small
+   The wake bench stopped at ff_m40 (1.9 us), ss_m40 (12.1 us) and ss_125
+   (18.1 us), each time on a node of the bench reference: the node between
+   the reference and the IBIAS pin, or the gate of the reference's PMOS
+   mirror, which is driven by a current-controlled source. A 0.2 pF pin and
+   wire capacitance on IBIAS let the ff_m40 run through 2.2 us, and a 1 pF
+   decoupling capacitor on the mirror gate let the ss_m40 run through the
+   point where it had stopped. Both are in the bench, not in the IP.
+
+Whole-modulator CPU time
+   With reltol at 1e-4 and a 0.1 ns maximum step, 16 clocks at tt took 81 CPU
+   seconds, 5 s a clock. The default reltol of 1e-3 with a 1 ns maximum step
+   took 20 s for the same 16 clocks, and the typ bench then ran at 1.14 s a
+   clock. The clock and PD edges stay breakpoints of their sources.
