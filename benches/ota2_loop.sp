@@ -25,8 +25,14 @@ Ccmpn outn 0 20f
 
 * The integrator has no DC feedback, so these inductors carry DAC2's standing
 * current at the operating point and drop out of the loop above a few hundred hertz.
-Lservop outn vgp 1e6
-Lservon outp vgn 1e6
+* They close the loop for the differential mode only and hold VG's common mode at
+* VCM. Tied straight to the outputs they let the operating point latch with the
+* input pair off.
+Ecmp cmp 0 vcm 0 1
+Eservop servop cmp outn outp 0.5
+Eservon servon cmp outp outn 0.5
+Lservop servop vgp 1e6
+Lservon servon vgn 1e6
 
 * current injections, one pair at a time
 Igp 0 vgp dc 0 ac 1
@@ -38,9 +44,9 @@ Ics 0 xint.xota.cms dc 0 ac 0
 * The loop lives inside int2 and ota2, so we do not cut it. Each node pair is
 * driven in turn by a current, and the loop gain is minus the product of the
 * two voltage ratios. Grounding either node of a pair opens the loop, so the
-* product has the closed loop's poles. The CM reference network (sense node held)
-* keeps the input pair's positive CM path through C2, so its phase climbs from
-* 0 deg instead of falling, and the margin is its distance from +/-180 deg.
+* product has the closed loop's poles. With the CMFB sense node held, the input
+* pair's CM path through C2 and the tail stays below unity, so the CM return
+* ratio has no right-half-plane poles.
 .control
 op
 

@@ -30,10 +30,13 @@ Ccmpn outn 0 20f
 
 * The integrator has no DC feedback. These inductors keep carrying DAC2's
 * standing current from the operating point, so the output is level before the
-* step. 1 kH drifts by picoamps over the run, and a larger value upsets the
-* first time step.
-Lservop outn vgp 1e3
-Lservon outp vgn 1e3
+* step. 10 H drifts by picoamps over the run, and a larger value can upset the
+* first time step. They close the differential mode only, as in ota2_loop.
+Ecmp cmp 0 vcm 0 1
+Eservop servop cmp outn outp 0.5
+Eservon servon cmp outp outn 0.5
+Lservop servop vgp 10
+Lservon servon vgn 10
 
 * replicas of Rz and C2 give their values at this corner
 Vrz rzt 0 0.1

@@ -54,4 +54,11 @@ Cw_xp xp VSSD 1f
 Cw_xn xn VSSD 1f
 Cw_q Q VSSD 2f
 Cw_qb QB VSSD 2f
+Cw_tail tail VSSD 2f
+Cw_set set VSSD 1f
+Cw_reset reset VSSD 1f
+Cw_qi qi VSSD 1f
+Cw_qbi qbi VSSD 1f
+Cw_s1 s1 VSSD 0.5f
+Cw_r1 r1 VSSD 0.5f
 .ends comparator

@@ -13,12 +13,28 @@ XSb0 b0s pdb VSSA VSSA sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4
 * 25 uA a side in 40u/1u sits near weak inversion, so the tail keeps its headroom at ss_m40
 XM1 xn INP tail VSSA sg13_lv_nmos w=40u l=1u ng=8 ad=8p as=8p pd=48u ps=48u
 XM2 xp INN tail VSSA sg13_lv_nmos w=40u l=1u ng=8 ad=8p as=8p pd=48u ps=48u
-XM0 tail IB m0s VSSA sg13_lv_nmos w=20u l=1u ng=5 ad=4p as=4p pd=26u ps=26u
+* The tail is three 60u/1u devices in series, equal to 20u/1u for the mirror
+* but with the output resistance of a 3 um device. A cascode has no room here,
+* because the tail sits at 0.18 V at ss_m40.
+XM0 tail IB m0t VSSA sg13_lv_nmos w=60u l=1u ng=5 ad=12p as=12p pd=70u ps=70u
+XM0b m0t IB m0u VSSA sg13_lv_nmos w=60u l=1u ng=5 ad=12p as=12p pd=70u ps=70u
+XM0c m0u IB m0s VSSA sg13_lv_nmos w=60u l=1u ng=5 ad=12p as=12p pd=70u ps=70u
 XS0 m0s pdb VSSA VSSA sg13_lv_nmos w=10u l=0.13u ad=2p as=2p pd=14u ps=14u
 
-* first-stage loads, set by the CMFB (2.5 times its diode)
-XM3 xn cmc VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=5 ad=2p as=2p pd=14u ps=14u
-XM4 xp cmc VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=5 ad=2p as=2p pd=14u ps=14u
+* first-stage loads
+* Each side is a CMFB-driven source (about 7 uA) beside a PMOS whose gate sits
+* on the mean of xn and xp (about 18 uA). The second one is a diode for the
+* common mode only, so the first stage has a low CM gain and the positive CM path
+* from the outputs through C2 and the tail stays near -8 dB. It matches M5/M6 in
+* L, so it sets their current as a mirror and the CMFB trims the rest.
+XM3a xn cmc VDDA VDDA sg13_lv_pmos w=2.5u l=0.5u ng=2 ad=0.5p as=0.5p pd=4.5u ps=4.5u
+XM4a xp cmc VDDA VDDA sg13_lv_pmos w=2.5u l=0.5u ng=2 ad=0.5p as=0.5p pd=4.5u ps=4.5u
+XM3b xn cmx VDDA VDDA sg13_lv_pmos w=4.5u l=0.2u ng=2 ad=0.9p as=0.9p pd=6.5u ps=6.5u
+XM4b xp cmx VDDA VDDA sg13_lv_pmos w=4.5u l=0.2u ng=2 ad=0.9p as=0.9p pd=6.5u ps=6.5u
+
+* first-stage CM sense, 200 kOhm a side, well above the stage's own output resistance
+XRxp xn cmx VSSA rppd w=0.5u l=386u
+XRxn xp cmx VSSA rppd w=0.5u l=386u
 
 * output stage
 * 120 uA a side, short PMOS for a second pole well above the loop crossover
@@ -64,5 +80,7 @@ Cw_xp xp VSSA 5f
 Cw_outp OUTP VSSA 10f
 Cw_outn OUTN VSSA 10f
 Cw_cmc cmc VSSA 5f
+Cw_cmx cmx VSSA 5f
+Cw_tail tail VSSA 5f
 Cw_ib IB VSSA 10f
 .ends ota2

@@ -103,7 +103,10 @@ Step bench spike at t = 0
 DAC2 step short of I2 Rz
    ota2_step prints OTA2's output at T/4 after a DAC2 step, less the ideal
    ramp, as a fraction of I2 Rz. The plan aims for 0.98 to 1.02. The first
-   cut gives 0.86 at tt with a stand-in DAC and less with the real one. To
+   cut gives 0.86 at tt with a stand-in DAC and 0.67 with the real one.
+   After the common-mode fix below it gives 0.69 at tt, 0.76 at ss_m40,
+   0.65 at ss_125 and 0.61 at ff_125. Why the real DAC gives less than the
+   stand-in is not yet known. To
    ramp at I2/C2 the OTA needs an input error of about the ramp rate over its
    bandwidth, which shows up as a shortfall of about 1/(2 pi fc Rz C2), 8 %
    at 96 MHz. A larger Miller capacitor (0.79 pF, 67 MHz) gave 0.79, a smaller
@@ -116,6 +119,35 @@ OTA2 outputs pulled to VSSA in power-down
    reset switches, R2 and Rin, that drew about 17 uA a side from the input
    driver. The clamps were removed, so the reset switches and resistors hold
    both integrators at the input common mode.
+
+Common-mode return ratio with right-half-plane poles
+   The first OTA2 showed a CM return ratio whose phase climbed from +19 deg
+   through +180 deg (at 28 dB of gain) to +238 deg at the crossing, which
+   reads as -58 deg. With the CMFB held, the input common mode reached the
+   outputs with +33 dB of gain, because the tail sat near its knee with only
+   about 45 kOhm. Through C2 that made a positive loop of gain above one, so
+   the opened CMFB loop had right-half-plane poles. Each first-stage load is
+   now a small CMFB-driven PMOS beside a PMOS whose gate sits on the mean of
+   both first-stage outputs (a diode for common mode only), and the tail is
+   three 60u/1u devices in series. The held-CMFB CM gain fell to -8.4 dB at
+   tt (-5.1 dB at ss_m40), and the CM margin is 97 to 113 deg at every
+   corner. A cascode tail with its gate on VCM was tried first and gained
+   only 6 dB, because the tail has 0.18 V at ss_m40.
+
+Loop bench latched with the input pair off
+   The DC servo inductors tied the VG common mode to the output common mode,
+   and the operating point settled with the outputs at 14 mV. The servo now
+   closes the differential mode only, through linear controlled sources.
+
+Loose common-mode hold after the CM fix
+   The CM-only diode loads lower the CMFB loop's DC gain. The output common
+   mode sits 5 mV off VCM at tt and up to 22 mV at ss_m40, and a 5 uA CM step
+   moves it by 13 mV. This is open. More CMFB amplifier gain is the next step.
+
+ota2_step stops at its first time step
+   At one or two corners the step bench stops at a few femtoseconds with a
+   time step too small, on a node that changes from run to run. Servo
+   inductors of 10 H instead of 1 kH helped at some corners. This is open.
 
 Comparator, clocking and DAC
 ----------------------------
