@@ -10,8 +10,7 @@ VREF vref 0 {vdd}
 VBENCH vbench 0 {vddd}
 Xref vref ibias_src reference
 Vibias ibias_src ibias 0
-* pin and wire; without it the reference loop stopped wake at ff_m40 with a
-* time step too small
+* IBIAS pin and wire
 Cibias ibias 0 0.2p
 
 * source resistance

@@ -182,13 +182,17 @@ Benches
 -------
 
 Wake-up runs stopped with a time step too small
-   The wake bench stopped at ff_m40 (1.9 us), ss_m40 (12.1 us) and ss_125
-   (18.1 us), each time on a node of the bench reference: the node between
-   the reference and the IBIAS pin, or the gate of the reference's PMOS
-   mirror, which is driven by a current-controlled source. A 0.2 pF pin and
-   wire capacitance on IBIAS let the ff_m40 run through 2.2 us, and a 1 pF
-   decoupling capacitor on the mirror gate let the ss_m40 run through the
-   point where it had stopped. Both are in the bench, not in the IP.
+   The wake bench stopped at ss_m40, ss_125 and ff_m40, at a different time
+   in each run and on a different node (the bench reference, the IBIAS pin,
+   once the input). Every stop fell about 1 ns after a rising clock edge,
+   where the StrongARM evaluates. A decoupling capacitor on the bench
+   reference, a follower loop in place of its current-controlled source, the
+   trapezoidal method and rshunt each moved the stop but did not remove it.
+   reltol of 1e-4 ran through at 2.9 s a clock. The cause was the comparator's
+   internal nodes (tail, latch and stack nodes), which had no capacitance but
+   their junctions, so the regeneration had no time constant to follow. With
+   wire estimates of 0.5 to 2 fF on those nodes, ss_m40, ss_125 and ff_m40
+   ran through at the default reltol.
 
 Whole-modulator CPU time
    With reltol at 1e-4 and a 0.1 ns maximum step, 16 clocks at tt took 81 CPU
