@@ -188,7 +188,7 @@ Wake-up runs stopped with a time step too small
    where the StrongARM evaluates. A decoupling capacitor on the bench
    reference, a follower loop in place of its current-controlled source, the
    trapezoidal method and rshunt each moved the stop but did not remove it.
-   reltol of 1e-4 ran through at 2.9 s a clock. The cause was the comparator's
+   reltol of 1e-4 ran through at 2.9 s a clock. The likely cause is the comparator's
    internal nodes (tail, latch and stack nodes), which had no capacitance but
    their junctions, so the regeneration had no time constant to follow. With
    wire estimates of 0.5 to 2 fF on those nodes, ss_m40, ss_125 and ff_m40
