@@ -31,22 +31,15 @@ def window(ones):
     return bits
 
 
-def test_wake_windows_known_answer(tmp_path):
+@pytest.mark.parametrize("early, late, error", [(154, 160, 0.0), (160, 154, 6 / 256)])
+def test_wake_windows_in_either_order(tmp_path, early, late, error):
     path = tmp_path / "stream.txt"
-    write_stream(path, wake_bits(1e-6, window(154), window(160)))
+    write_stream(path, wake_bits(1e-6, window(early), window(late)))
     figures = benches.wake_figures(path, 1e-6, 0.0, 0.6)
-    assert figures["density_first"] == pytest.approx(154 / 256)
-    assert figures["density_second"] == pytest.approx(160 / 256)
+    assert figures["density_first"] == pytest.approx(early / 256)
+    assert figures["density_second"] == pytest.approx(late / 256)
     assert figures["density_step"] == pytest.approx(6 / 256)
-    assert figures["density_error"] == pytest.approx(0.0)
-
-
-def test_wake_windows_in_the_other_order(tmp_path):
-    path = tmp_path / "stream.txt"
-    write_stream(path, wake_bits(1e-6, window(160), window(154)))
-    figures = benches.wake_figures(path, 1e-6, 0.0, 0.6)
-    assert figures["density_step"] == pytest.approx(6 / 256)
-    assert figures["density_error"] == pytest.approx(6 / 256)
+    assert figures["density_error"] == pytest.approx(error)
 
 
 def test_wake_stream_too_short_fails(tmp_path):
