@@ -34,9 +34,13 @@ First review
      - high
      - C2 = 8 pF with Rz = 2.52 kOhm, a lead capacitor Cf across Rz, and OTA2
        compensated against that real feedback network.
-     - ota2_loop at every corner, with the DAC2 switches, reset switch and
-       wire estimate on VG2. ota2_step prints OTA2's output at T/4 after a DAC2
-       step as a fraction of I2 Rz.
+     - ota2_loop at every corner in the sign-off run, with the real DAC2,
+       the reset switches and the wire estimate on VG2. ota2_step, run by hand
+       with signoff sim and not part of the sign-off run, prints OTA2's output
+       at T/4 after a DAC2 step, less the ideal ramp, as a fraction of I2 Rz:
+       0.69 at tt, 0.76 at ss_m40, 0.65 at ss_125 and 0.61 at ff_125 on the
+       schematic, against the plan's 0.98 to 1.02. That aim is not met and is
+       in the design notes.
    * - R3
      - The first integrator swung 0.53 V differential at -6 dBFS with
        C1 = 7 pF, past the +/-0.4 V it was sized for.
@@ -55,8 +59,12 @@ First review
      - medium
      - DAC1 sources mirror from their own reference branches of twice I1, with
        long steering switches for headroom.
-     - dac_noise runs .noise of DAC1 with the bias block and the bench
-       reference at ss_125 and ss_m40. Its result is in the design notes.
+     - dac_noise, run by hand with signoff sim, runs .noise of DAC1 with the
+       bias block and the bench reference. It gives 220 nV/rtHz at ss_125 and
+       224 nV/rtHz at ss_m40 input-referred over 1 kHz to 250 kHz, against
+       the 45 nV/rtHz budget. The DAC alone gives 36 and 31 nV/rtHz. The
+       budget is not met, the reference and bias chain dominate, and the
+       design notes say what is open.
    * - R6
      - A whole-modulator run at 1 to 2 CPU seconds per clock could overrun
        CI on two cores.
