@@ -1,17 +1,18 @@
-Ishwake power-down current with the clock running
+Ishwake power-down current with the clock running, after converting for 16 clocks
 .include ../circuits/ishwake.spice
 .include harness.inc
 
 Vinp inp_src 0 {vdd/2}
 Vinn inn_src 0 {vdd/2}
-Vpd pd_src 0 {vddd}
+* converting first, so that every latch holds a resolved state when PD rises
+Vpd pd_src 0 pwl(0 0 0.5u 0 0.5001u {vddd})
 
 .control
 save i(vdda) i(vddd) i(vibias)
-tran 1n 2u
-meas tran ia avg i(vdda) from=1u to=2u
-meas tran id avg i(vddd) from=1u to=2u
-meas tran ir avg i(vibias) from=1u to=2u
+tran 1n 2.5u
+meas tran ia avg i(vdda) from=1.5u to=2.5u
+meas tran id avg i(vddd) from=1.5u to=2.5u
+meas tran ir avg i(vibias) from=1.5u to=2.5u
 
 * analog supply and reference; the clock gate's own current on VDDD is added too
 let total = 1e6 * (ir - ia - id)

@@ -48,17 +48,19 @@ XMqbp QB qi VDDD VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.
 XMqbn QB qi VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * wire estimates
-Cw_outp outp VSSD 2f
-Cw_outn outn VSSD 2f
-Cw_xp xp VSSD 1f
-Cw_xn xn VSSD 1f
+* Every internal node carries one. With only junction capacitance the
+* regeneration stopped whole-modulator runs with a time step too small.
+Cw_outp outp VSSD 5f
+Cw_outn outn VSSD 5f
+Cw_xp xp VSSD 3f
+Cw_xn xn VSSD 3f
 Cw_q Q VSSD 2f
 Cw_qb QB VSSD 2f
-Cw_tail tail VSSD 2f
-Cw_set set VSSD 1f
-Cw_reset reset VSSD 1f
-Cw_qi qi VSSD 1f
-Cw_qbi qbi VSSD 1f
-Cw_s1 s1 VSSD 0.5f
-Cw_r1 r1 VSSD 0.5f
+Cw_tail tail VSSD 5f
+Cw_set set VSSD 5f
+Cw_reset reset VSSD 5f
+Cw_qi qi VSSD 5f
+Cw_qbi qbi VSSD 5f
+Cw_s1 s1 VSSD 2f
+Cw_r1 r1 VSSD 2f
 .ends comparator

@@ -190,9 +190,20 @@ Wake-up runs stopped with a time step too small
    trapezoidal method and rshunt each moved the stop but did not remove it.
    reltol of 1e-4 ran through at 2.9 s a clock. The likely cause is the comparator's
    internal nodes (tail, latch and stack nodes), which had no capacitance but
-   their junctions, so the regeneration had no time constant to follow. With
-   wire estimates of 0.5 to 2 fF on those nodes, ss_m40, ss_125 and ff_m40
-   ran through at the default reltol.
+   their junctions. With wire estimates of 0.5 to 2 fF on those nodes,
+   ss_m40, ss_125 and ff_m40 ran through at the default reltol, but one of
+   twenty offset samples at tt still stopped, 0.6 ns into an evaluation.
+   With 2 to 5 fF, which is closer to what the drawn comparator will carry,
+   that sample ran through as well. gmin of 1e-10 did not help.
+
+Power-down current of 142 uA
+   A pd run that started in power-down from its operating point drew 141 uA
+   from VDDD at ff_125. The operating point left the comparator's SR latch
+   at its metastable point, where both halves conduct, and with the clock
+   gated off nothing resolved it in the transient. Silicon leaves that point
+   within nanoseconds by noise. The pd bench now converts for 16 clocks
+   before PD rises, so every latch holds a real state, and measures 1 to 2 us
+   after PD rises: 1.55 uA at ff_125.
 
 Whole-modulator CPU time
    With reltol at 1e-4 and a 0.1 ns maximum step, 16 clocks at tt took 81 CPU
