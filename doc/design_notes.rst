@@ -194,7 +194,12 @@ Wake-up runs stopped with a time step too small
    ss_m40, ss_125 and ff_m40 ran through at the default reltol, but one of
    twenty offset samples at tt still stopped, 0.6 ns into an evaluation.
    With 2 to 5 fF, which is closer to what the drawn comparator will carry,
-   that sample ran through as well. gmin of 1e-10 did not help.
+   that sample ran through as well. gmin of 1e-10 did not help. The next
+   sign-off run still stopped twice in 26 runs (wake at ss_125 and one offset
+   sample), on a bench clock buffer node and on the bench reference. itl4 of
+   100 let the first through but not the second, and reltol of 1e-4 let both
+   through. The whole-modulator benches now run at reltol 1e-4 with itl4 of
+   100, at about 2.9 CPU seconds a clock instead of 1.3.
 
 Power-down current of 142 uA
    A pd run that started in power-down from its operating point drew 141 uA
@@ -209,4 +214,6 @@ Whole-modulator CPU time
    With reltol at 1e-4 and a 0.1 ns maximum step, 16 clocks at tt took 81 CPU
    seconds, 5 s a clock. The default reltol of 1e-3 with a 1 ns maximum step
    took 20 s for the same 16 clocks, and the typ bench then ran at 1.14 s a
-   clock. The clock and PD edges stay breakpoints of their sources.
+   clock. The clock and PD edges stay breakpoints of their sources. The
+   default reltol was later given up for robustness (see above), so the
+   1 ns maximum step is what remains of this saving.
