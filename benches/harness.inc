@@ -27,7 +27,7 @@ XDUT vdda 0 vddd 0 inp inn clk pd ibias dout ishwake
 * DOUT load: a kit flop on the rising edge
 Xload qload qload_n clk dout vbench vbench 0 sg13g2_dfrbp_1
 
-* At the default reltol, two of the 26 runs of one sign-off stopped with a time
+* At the default reltol, two of the 27 runs of one sign-off stopped with a time
 * step too small just after a clock edge. Both ran through with reltol=1e-4,
 * at about twice the CPU per clock. itl4 gives Newton more room before the step
 * is cut.

@@ -194,12 +194,14 @@ Wake-up runs stopped with a time step too small
    ss_m40, ss_125 and ff_m40 ran through at the default reltol, but one of
    twenty offset samples at tt still stopped, 0.6 ns into an evaluation.
    With 2 to 5 fF, which is closer to what the drawn comparator will carry,
-   that sample ran through as well. gmin of 1e-10 did not help. The next
-   sign-off run still stopped twice in 26 runs (wake at ss_125 and one offset
+   that sample ran through as well, and the comparator then decides 1 mV in
+   1.95 ns at ss_m40 (slicer) instead of 1.4 ns. gmin of 1e-10 did not help. The next
+   sign-off run still stopped twice in 27 whole-modulator runs (wake at ss_125 and one offset
    sample), on a bench clock buffer node and on the bench reference. itl4 of
    100 let the first through but not the second, and reltol of 1e-4 let both
    through. The whole-modulator benches now run at reltol 1e-4 with itl4 of
-   100, at about 2.9 CPU seconds a clock instead of 1.3.
+   100, at 2.4 to 2.7 CPU seconds a clock instead of 1.2 to 1.5, and the
+   sign-off run that followed had no stop in its 27 runs.
 
 Power-down current of 142 uA
    A pd run that started in power-down from its operating point drew 141 uA
@@ -208,7 +210,7 @@ Power-down current of 142 uA
    gated off nothing resolved it in the transient. Silicon leaves that point
    within nanoseconds by noise. The pd bench now converts for 16 clocks
    before PD rises, so every latch holds a real state, and measures 1 to 2 us
-   after PD rises: 1.55 uA at ff_125.
+   after PD rises: 1.53 uA at ff_125 in the sign-off run.
 
 Whole-modulator CPU time
    With reltol at 1e-4 and a 0.1 ns maximum step, 16 clocks at tt took 81 CPU

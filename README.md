@@ -44,28 +44,41 @@ I2 Rz, which is the direct path that the delay needs, so no third DAC is used.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads;
-nothing is drawn yet), from `signoff sim signoff/ishwake.toml BENCH --corner CORNER`
-and from the sign-off run `signoff run signoff/ishwake.toml`, whose report is in
-build/signoff/ishwake/. The whole-modulator runs are transient simulations of every
-block on transistors.
+Every figure below is from the schematic: transistors with estimated wire loads,
+since nothing is drawn yet. They come from the sign-off run that `make check`
+starts (`signoff run signoff/ishwake.toml`, report in build/signoff/ishwake/), on
+a clean clone, except where a bench is named as run by hand with
+`signoff sim signoff/ishwake.toml BENCH --corner CORNER`. The whole-modulator
+benches are transient runs of every block on transistors.
 
-| row | limit | result | run |
-|---|---|---|---|
-| function_typical (typ.sine_sinad_db) | >= 30 dB | 43.3 dB at tt | typ, tt, schematic |
-| wake (wake.density_step) | <= 0.02 | 0 at tt | wake, tt, schematic |
-| function_every_corner (wake.density_error) | <= 0.03 | 0.012 at tt | wake, tt, schematic |
-| active_power (wake.power_mw) | <= 2.0 mW | 1.39 mW at tt | wake, tt, schematic |
-| powerdown_current (pd.current_ua) | <= 10 uA | 1.58 uA at ff_125 | pd, ff_125, schematic |
-| ota1_phase_margin (ota1_loop.pm_deg) | >= 55 deg | 68.5 deg at tt, 58.7 deg at ff_m40 | ota1_loop, schematic |
-| ota1_cmfb_phase_margin | >= 45 deg | 142 deg at tt | ota1_loop, schematic |
-| ota1_gain (ota1_gain.gain_min_db) | >= 55 dB | 67.2 dB at ss_m40 | ota1_gain, schematic |
-| ota2_phase_margin (ota2_loop.pm_deg) | >= 45 deg | 61.3 deg at tt | ota2_loop, schematic |
-| ota2_cmfb_phase_margin | >= 45 deg | not met, see signoff/pending | ota2_loop, schematic |
+| row | limit | worst | at | other corners |
+|---|---|---|---|---|
+| function_typical, SINAD of the decimated stream (typ) | >= 30 dB | 45.6 dB | tt | tt only |
+| wake, density step between the two windows (wake) | <= 0.02 | 0.0039 | ss_125 | 0 to 0.0039 |
+| function_every_corner, density error at +0.25 FS (wake) | <= 0.03 | 0.0195 | ff_m40 | 0.0039 to 0.0195 |
+| active_power (wake) | <= 2.0 mW | 1.41 mW | tt | tt only (1.93 mW at ff_125, not judged) |
+| powerdown_current (pd) | <= 10 uA | 1.53 uA | ff_125 | ff_125 only |
+| offset, 3 sigma of 20 samples (offset) | <= 12 mV | 2.47 mV (samples -1.88 to +2.47 mV) | tt | tt only |
+| ota1_phase_margin (ota1_loop) | >= 55 deg | 58.8 deg | ff_m40 | up to 73.5 deg |
+| ota1_cmfb_phase_margin (ota1_loop) | >= 45 deg | 124 deg | ss_125 | up to 142 deg |
+| ota1_gain over +/-0.5 V out (ota1_gain) | >= 55 dB | 67.2 dB | ss_m40 | ss_m40 only |
+| ota2_phase_margin (ota2_loop) | >= 45 deg | 56.5 deg | ff_125 | up to 61.9 deg |
+| ota2_cmfb_phase_margin (ota2_loop) | >= 45 deg | 96.9 deg | ff_m40 | up to 113 deg |
 
-The rows at every corner, the offset row and the open items are printed by
-`make check`. signoff/pending lists each row that is not met or not built, with its
-best figure and the reason.
+The first integrator peaks at 0.453 V differential in the typ run. The rows of the
+model, the model agreement, the test-mode logic and its flow are not built yet
+and stand in signoff/pending, so the sign-off verdict is `SIGNOFF OPEN`.
+
+Figures that no row judges, from benches run by hand at the corners named:
+
+| figure | value | bench |
+|---|---|---|
+| DAC1 noise with its bias chain, input-referred, 1 kHz to 250 kHz | 220 nV/rtHz at ss_125, 224 at ss_m40 (budget 45) | dac_noise |
+| DAC1 alone | 36 nV/rtHz at ss_125 | dac_noise |
+| OTA2 output at T/4 after a DAC2 step, as a share of I2 Rz | 0.69 at tt (aim 0.98 to 1.02) | ota2_step |
+| comparator decision for 1 mV (0.1 mV) | 1.95 ns (2.44 ns) at ss_m40, with the 2 to 5 fF wire estimates | slicer |
+
+The design notes (doc/design_notes.rst) say which of these are open and why.
 
 ## Getting started
 
@@ -93,10 +106,13 @@ are those in signoff/pending.
 
 ## CI time
 
-CI runs `make check` through .ci/run. A whole-modulator transient costs about 1.1
-to 1.2 CPU seconds per clock at tt, and each run prints `cpu_s_per_clock`. The
-sign-off run simulates about 8,300 clocks (wake at five corners, typ, twenty offset
-samples) plus short benches, and signoff spreads the runs over the cores.
+CI runs `make check` through .ci/run. Each whole-modulator run prints
+`cpu_s_per_clock`, about 2.5 to 2.7 CPU seconds per clock at reltol 1e-4. The
+sign-off run simulates about 8,500 clocks (wake at five corners, typ, twenty
+offset samples and pd) plus short AC benches, and signoff spreads the runs over
+the cores. On 8 cores .ci/run took 41 minutes. Its simulations added up to
+18,400 CPU seconds, so on 2 cores the estimate is about 155 minutes, which is past
+the 120 minutes that CI allows. Bringing the 2-core time under that limit is open.
 
 ## Repository
 
