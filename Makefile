@@ -5,10 +5,12 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_m40 ss_125 ff_m40 ff_125
+CROSSED := ff_108_125 ss_bcs_m40 ss_bcs_125 ff_wcs_m40 ff_wcs_125 sf_m40 sf_125 fs_m40 fs_125
+BLOCK_BENCHES := dac_scale dac_isi ota1_loop ota1_gain ota2_loop ota2_step slicer
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup typ corners wake test check pending
+.PHONY: setup typ corners wake overload crossed test check pending
 
 setup: $(VENV)/.done
 
@@ -28,6 +30,15 @@ corners: setup
 
 wake: setup
 	signoff sim signoff/ishwake.toml wake --corner $(CORNER)
+
+# recovery from 1.2 FS at ff_m40, where the loop filter is fastest; not in CI
+overload: setup
+	signoff sim signoff/ishwake.toml overload --corner ff_m40
+
+# each block's shortest bench at the crossed corners of benches/crossed.toml; not in CI
+crossed: setup
+	set -e; for corner in $(CROSSED); do for bench in $(BLOCK_BENCHES); do \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner; done; done
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -27,8 +27,8 @@ XDUT vdda 0 vddd 0 inp inn clk pd ibias dout ishwake
 * DOUT load: a kit flop on the rising edge
 Xload qload qload_n clk dout vbench vbench 0 sg13g2_dfrbp_1
 
-* At the default reltol, two of the 27 runs of one sign-off stopped with a time
-* step too small just after a clock edge. Both ran through with reltol=1e-4,
-* at about twice the CPU per clock. itl4 gives Newton more room before the step
-* is cut.
-.options method=gear reltol=1e-4 itl4=100
+* The default vntol of 1 uV and abstol of 1 pA could not be met on strongly
+* driven nodes once a step had to be cut, and runs stopped with a time step too
+* small after the retiming flop's master latch flipped. 10 uV and 0.1 nA are far
+* below what any figure resolves.
+.options method=gear abstol=1e-10 vntol=1e-5

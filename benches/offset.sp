@@ -1,4 +1,4 @@
-Ishwake input-referred offset: 0 V input, sinc3-weighted density over 128 clocks
+Ishwake input-referred offset: 0 V input, about 32 clocks counted and corrected by the first integrator's state
 .include ../circuits/ishwake.spice
 .include harness.inc
 
@@ -6,13 +6,18 @@ Vinp inp_src 0 {vdd/2}
 Vinn inn_src 0 {vdd/2}
 Vpd pd_src 0 0
 
-* start from zero integrator states instead of simulating power-down
-.ic v(xdut.out1p)={vdd/2} v(xdut.out1n)={vdd/2} v(xdut.out2p)={vdd/2} v(xdut.out2n)={vdd/2}
+* start from the reset state that power-down leaves, every integrating capacitor empty
+.ic v(xdut.vg1p)={vdd/2} v(xdut.vg1n)={vdd/2} v(xdut.out1p)={vdd/2} v(xdut.out1n)={vdd/2}
++ v(xdut.vg2p)={vdd/2} v(xdut.vg2n)={vdd/2} v(xdut.xint2.midp)={vdd/2} v(xdut.xint2.midn)={vdd/2}
++ v(xdut.out2p)={vdd/2} v(xdut.out2n)={vdd/2}
 
 .control
-save v(qload)
-tran 1n 5.05u
+save v(qload) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+tran 1n 1.82u
 rusage time
 wrdata stream.txt v(qload)
+let first = v(xdut.out1p) - v(xdut.out1n)
+let second = v(xdut.out2p) - v(xdut.out2n)
+wrdata state.txt first second
 .endc
 .end

@@ -10,7 +10,7 @@ from .stream import MeasurementError
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["wake", "typ", "offset", "loop"])
+    parser.add_argument("bench", choices=["wake", "typ", "offset", "overload", "loop"])
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="logic supply, for the threshold")
     parser.add_argument("--release", type=float, default=1e-6)
@@ -20,6 +20,10 @@ def main(argv=None):
     parser.add_argument("--clocks", type=int)
     parser.add_argument("--cycles-per-clock", type=float)
     parser.add_argument("--decimation", type=int, default=16)
+    parser.add_argument("--settle", type=int, help="clocks before the offset window")
+    parser.add_argument("--step", type=float, help="instant the overload ends")
+    parser.add_argument("--rc", type=float, help="Rin C1 of the first integrator, in s")
+    parser.add_argument("--rin-over-rg", type=float, help="Rin over the resonator resistor")
     parser.add_argument("--clock-count", type=int,
                         help="simulated clocks, for CPU seconds per clock")
     arguments = parser.parse_args(argv)
@@ -29,6 +33,7 @@ def main(argv=None):
         vdd = arguments.vdd or float(os.environ.get("SIGNOFF_VDDD") or os.environ["SIGNOFF_VDD"])
         threshold = vdd / 2
         stream = os.path.join(directory, "stream.txt")
+        state = os.path.join(directory, "state.txt")
         if arguments.bench == "wake":
             figures = benches.wake_figures(stream, arguments.release, arguments.first_edge,
                                            threshold)
@@ -37,8 +42,13 @@ def main(argv=None):
                                           arguments.cycles_per_clock, arguments.decimation,
                                           threshold)
         elif arguments.bench == "offset":
-            figures = benches.offset_figures(stream, arguments.first_sample, arguments.clocks,
-                                             threshold)
+            figures = benches.offset_figures(stream, state, arguments.first_edge,
+                                             arguments.settle, arguments.clocks, threshold,
+                                             arguments.rc, arguments.rin_over_rg)
+        elif arguments.bench == "overload":
+            figures = benches.overload_figures(stream, state, arguments.step,
+                                               arguments.first_edge, arguments.clocks,
+                                               threshold)
         else:
             figures = {}
             figures.update(benches.loop_figures(os.path.join(directory, "loop_dm.txt"), ""))

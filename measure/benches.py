@@ -6,6 +6,7 @@ import re
 import numpy as np
 
 from .loop import phase_margin
+from .offset import corrected_input, window_length
 from .sinad import sinad_db
 from .sinc3 import sinc3_decimate, sinc3_mean
 from .stream import (MeasurementError, density_to_input, read_columns, sample_bits,
@@ -14,8 +15,11 @@ from .stream import (MeasurementError, density_to_input, read_columns, sample_bi
 PERIOD = 31.25e-9
 FULL_SCALE_PP = 1.0
 WAKE_DELAY = 2e-6
+EARLY_DELAY = 1e-6
 WAKE_WINDOW = 256
 WAKE_INPUT_FS = 0.25
+RECOVERY_WINDOW = 64
+RECOVERY_TOLERANCE = 0.02
 
 
 def stream_bits(path, first, count, threshold):
@@ -36,19 +40,29 @@ def cpu_seconds(log_path):
     return float(found[-1])
 
 
-def wake_figures(stream_path, release, first_edge, threshold):
-    """Ones density of the 256 clocks from 2 us after release and of the next 256."""
-    start = release + WAKE_DELAY
+def window_pair(stream_path, start, first_edge, threshold):
+    """Ones densities of two back-to-back 256-clock windows from the first edge after start."""
     edges = int(np.ceil((start - first_edge) / PERIOD - 1e-9))
     first_sample = first_edge + edges * PERIOD + PERIOD / 2
     bits = stream_bits(stream_path, first_sample, 2 * WAKE_WINDOW, threshold)
-    early, late = window_densities(bits, WAKE_WINDOW, 2)
+    return window_densities(bits, WAKE_WINDOW, 2)
+
+
+def wake_figures(stream_path, release, first_edge, threshold):
+    """Ones density of the 256 clocks from 2 us after release and of the next 256.
+
+    The same pair of windows from 1 us after release is printed too, as the
+    margin of the wake-up time.
+    """
+    early, late = window_pair(stream_path, release + WAKE_DELAY, first_edge, threshold)
+    sooner, later = window_pair(stream_path, release + EARLY_DELAY, first_edge, threshold)
     ideal = 0.5 + WAKE_INPUT_FS / 2
     return {
         "density_first": early,
         "density_second": late,
         "density_step": abs(early - late),
         "density_error": abs(late - ideal),
+        "density_step_1us": abs(sooner - later),
     }
 
 
@@ -60,11 +74,66 @@ def typ_figures(stream_path, first_sample, clocks, cycles_per_clock, decimation,
             "ones_density": float(bits.mean())}
 
 
-def offset_figures(stream_path, first_sample, clocks, threshold):
-    """Input-referred offset from the sinc3-weighted mean of the stream at 0 V input."""
-    bits = stream_bits(stream_path, first_sample, clocks, threshold)
-    density = 0.5 + sinc3_mean(bits) / 2
-    return {"offset_mv": 1e3 * density_to_input(density, FULL_SCALE_PP)}
+def waveform_at(time, value, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise MeasurementError(f"{instant:.4g} s lies outside the waveform")
+    return float(np.interp(instant, time, value))
+
+
+def waveform_mean(time, value, begin, end):
+    """Time average of a waveform between two instants inside it."""
+    inside = (time > begin) & (time < end)
+    times = np.concatenate([[begin], time[inside], [end]])
+    values = np.concatenate([[waveform_at(time, value, begin)], value[inside],
+                             [waveform_at(time, value, end)]])
+    return float(np.trapezoid(values, times) / (end - begin))
+
+
+def offset_figures(stream_path, state_path, first_edge, settle, clocks, threshold, rc,
+                   rin_over_rg):
+    """Input-referred offset at 0 V input, from a window of about clocks after settle.
+
+    The bench flop shows the DAC bit of clock k after edge k + 1. The state file
+    holds V1 and V2, the two integrators' differential outputs (time and value
+    for each, as wrdata writes them).
+    """
+    longest = clocks + 16
+    bits = stream_bits(stream_path, first_edge + 1.5 * PERIOD, settle + longest, threshold)
+    length = window_length(bits, settle, clocks, longest)
+    state = read_columns(state_path, 4)
+    time = state[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{state_path}: time is not monotonic")
+    begin = first_edge + settle * PERIOD
+    end = begin + length * PERIOD
+    v1_change = waveform_at(time, state[:, 1], end) - waveform_at(time, state[:, 1], begin)
+    v2_mean = waveform_mean(time, state[:, 3], begin, end)
+    offset = corrected_input(bits, settle, length, v1_change, v2_mean, PERIOD, FULL_SCALE_PP,
+                             rc, rin_over_rg)
+    plain = density_to_input(float(bits[settle:settle + length].mean()), FULL_SCALE_PP)
+    return {"offset_mv": 1e3 * offset, "uncorrected_mv": 1e3 * plain,
+            "window_clocks": length}
+
+
+def overload_figures(stream_path, state_path, step, first_edge, clocks, threshold):
+    """Recovery from overload: clocks after the input steps back to +0.25 FS until
+    every later 64-clock window holds its ones density within 0.02 of ideal, and the
+    peaks of both integrators' differential outputs over the whole run."""
+    edges = int(np.ceil((step - first_edge) / PERIOD - 1e-9))
+    bits = stream_bits(stream_path, first_edge + (edges + 0.5) * PERIOD, clocks, threshold)
+    if bits.size < RECOVERY_WINDOW:
+        raise MeasurementError(f"{bits.size} bits after the step, a window needs "
+                               f"{RECOVERY_WINDOW}")
+    sums = np.convolve(bits, np.ones(RECOVERY_WINDOW), mode="valid")
+    errors = np.abs(sums / RECOVERY_WINDOW - (0.5 + WAKE_INPUT_FS / 2))
+    outside = np.nonzero(errors > RECOVERY_TOLERANCE)[0]
+    if outside.size and outside[-1] == errors.size - 1:
+        raise MeasurementError("the last 64-clock window is still off; no recovery in the run")
+    recovery = int(outside[-1] + 1) if outside.size else 0
+    state = read_columns(state_path, 4)
+    return {"recovery_clocks": recovery,
+            "int1_peak_v": float(np.max(np.abs(state[:, 1]))),
+            "int2_peak_v": float(np.max(np.abs(state[:, 3])))}
 
 
 def loop_figures(path, prefix):

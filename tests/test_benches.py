@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from conftest import second_order_stream
+from conftest import continuous_loop, second_order_stream
 from measure import benches
 from measure.__main__ import main
+from measure.offset import corrected_input, weighted_count, window_length
 from measure.stream import MeasurementError
 
 PERIOD = benches.PERIOD
@@ -49,12 +50,59 @@ def test_wake_stream_too_short_fails(tmp_path):
         benches.wake_figures(path, 1e-6, 0.0, 0.6)
 
 
-def test_offset_sign_and_scale(tmp_path):
-    for value in (0.02, -0.02):
-        path = tmp_path / "stream.txt"
-        write_stream(path, second_order_stream(np.full(200, value)))
-        figures = benches.offset_figures(path, 10.5 * PERIOD, 160, 0.6)
-        assert figures["offset_mv"] == pytest.approx(1e3 * value * 0.5, abs=1.0)
+def write_loop_run(directory, input_v, clocks=56):
+    bits, times, first, second = continuous_loop(input_v, clocks)
+    write_stream(directory / "stream.txt", np.concatenate([[0], bits]))
+    np.savetxt(directory / "state.txt", np.column_stack([times, first, times, second]))
+    return directory / "stream.txt", directory / "state.txt"
+
+
+@pytest.mark.parametrize("input_mv", [1.3, -2.7])
+def test_offset_of_a_known_loop_within_a_tenth_of_a_millivolt(tmp_path, input_mv):
+    stream, state = write_loop_run(tmp_path, input_mv * 1e-3)
+    figures = benches.offset_figures(stream, state, 0.0, 8, 32, 0.6, 105e-9, 0.02)
+    assert 32 <= figures["window_clocks"] <= 48
+    assert figures["offset_mv"] == pytest.approx(input_mv, abs=0.1)
+    # the count alone is quantized to 1/N of full scale
+    assert abs(figures["uncorrected_mv"] - input_mv) > 1.0
+
+
+def test_offset_window_is_balanced_so_full_scale_error_drops_out(tmp_path):
+    stream, state = write_loop_run(tmp_path, 1.3e-3)
+    bits = benches.stream_bits(stream, 1.5 * PERIOD, 56, 0.6)
+    length = window_length(bits, 8, 32, 48)
+    assert abs(weighted_count(bits, 8, length)) <= 1.0
+    figures = benches.offset_figures(stream, state, 0.0, 8, 32, 0.6, 105e-9, 0.02)
+    assert corrected_input(bits, 8, length, 0.0, 0.0, PERIOD, 1.1, 0.0, 0.0) == pytest.approx(
+        corrected_input(bits, 8, length, 0.0, 0.0, PERIOD, 1.0, 0.0, 0.0), abs=1e-4)
+    assert figures["window_clocks"] == length
+
+
+def test_offset_correction_needs_the_right_time_constant(tmp_path):
+    stream, state = write_loop_run(tmp_path, 1.3e-3)
+    figures = benches.offset_figures(stream, state, 0.0, 8, 32, 0.6, 2 * 105e-9, 0.02)
+    assert abs(figures["offset_mv"] - 1.3) > 0.5
+
+
+def test_offset_window_must_end_on_its_starting_bit():
+    bits = np.array([0] * 9 + [1] * 50)
+    with pytest.raises(MeasurementError):
+        window_length(bits, 9, 32, 40)
+    assert window_length(np.tile([0, 1], 30), 9, 32, 40) == 32
+    assert window_length(np.tile([0, 1], 30), 8, 32, 40) == 32
+    # of two ends on the starting bit, the balanced one wins in either order
+    assert window_length(np.array([0, 1, 1, 0, 0, 1, 0]), 1, 3, 6) == 4
+    assert window_length(np.array([0, 1, 0, 1, 1, 0]), 1, 2, 5) == 2
+
+
+def test_offset_without_state_file_fails(tmp_path):
+    stream, state = write_loop_run(tmp_path, 1.3e-3)
+    state.unlink()
+    with pytest.raises(MeasurementError):
+        benches.offset_figures(stream, state, 0.0, 8, 32, 0.6, 105e-9, 0.02)
+    np.savetxt(state, np.zeros((4, 2)))
+    with pytest.raises(MeasurementError):
+        benches.offset_figures(stream, state, 0.0, 8, 32, 0.6, 105e-9, 0.02)
 
 
 def test_typ_sinad_of_a_modulated_sine(tmp_path):

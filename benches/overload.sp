@@ -1,0 +1,24 @@
+Ishwake overload: 1.2 FS DC for 200 clocks, then +0.25 FS
+.include ../circuits/ishwake.spice
+.include harness.inc
+
+* 1.2 FS is 600 mV differential, +0.25 FS 125 mV; the step is at 200 clocks
+Vinp inp_src 0 pwl(0 {vdd/2 + 0.3} 6.25u {vdd/2 + 0.3} 6.2501u {vdd/2 + 0.0625})
+Vinn inn_src 0 pwl(0 {vdd/2 - 0.3} 6.25u {vdd/2 - 0.3} 6.2501u {vdd/2 - 0.0625})
+Vpd pd_src 0 0
+
+* start from the reset state that power-down leaves
+.ic v(xdut.vg1p)={vdd/2} v(xdut.vg1n)={vdd/2} v(xdut.out1p)={vdd/2} v(xdut.out1n)={vdd/2}
++ v(xdut.vg2p)={vdd/2} v(xdut.vg2n)={vdd/2} v(xdut.xint2.midp)={vdd/2} v(xdut.xint2.midn)={vdd/2}
++ v(xdut.out2p)={vdd/2} v(xdut.out2n)={vdd/2}
+
+.control
+save v(qload) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+tran 1n 15.7u
+rusage time
+wrdata stream.txt v(qload)
+let first = v(xdut.out1p) - v(xdut.out1n)
+let second = v(xdut.out2p) - v(xdut.out2n)
+wrdata state.txt first second
+.endc
+.end
