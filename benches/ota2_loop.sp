@@ -47,6 +47,7 @@ Ics 0 xint.xota.cms dc 0 ac 0
 * product has the closed loop's poles. With the CMFB sense node held, the input
 * pair's CM path through C2 and the tail stays below unity, so the CM return
 * ratio has no right-half-plane poles.
+.save v(outp) v(outn) v(vgp) v(vgn) v(xint.xota.cms)
 .control
 op
 
