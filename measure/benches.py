@@ -28,6 +28,15 @@ def stream_bits(path, first, count, threshold):
     return sample_bits(data[:, 0], data[:, 1], first, PERIOD, count, threshold)
 
 
+def decided_bits(path, first_edge, start, count, threshold):
+    """Bits decided at edge start and the count - 1 edges after it.
+
+    The comparator decides at a rising edge, the bit is retimed on the falling
+    edge, and the bench flop shows it after the next rising edge.
+    """
+    return stream_bits(path, first_edge + (start + 1.5) * PERIOD, count, threshold)
+
+
 def cpu_seconds(log_path):
     """CPU seconds of the last analysis that ngspice reported in its log."""
     try:
@@ -43,8 +52,7 @@ def cpu_seconds(log_path):
 def window_pair(stream_path, start, first_edge, threshold):
     """Ones densities of two back-to-back 256-clock windows from the first edge after start."""
     edges = int(np.ceil((start - first_edge) / PERIOD - 1e-9))
-    first_sample = first_edge + edges * PERIOD + PERIOD / 2
-    bits = stream_bits(stream_path, first_sample, 2 * WAKE_WINDOW, threshold)
+    bits = decided_bits(stream_path, first_edge, edges, 2 * WAKE_WINDOW, threshold)
     return window_densities(bits, WAKE_WINDOW, 2)
 
 
@@ -93,12 +101,11 @@ def offset_figures(stream_path, state_path, first_edge, settle, clocks, threshol
                    rin_over_rg):
     """Input-referred offset at 0 V input, from a window of about clocks after settle.
 
-    The bench flop shows the DAC bit of clock k after edge k + 1. The state file
-    holds V1 and V2, the two integrators' differential outputs (time and value
+    The state file holds V1 and V2, the two integrators' differential outputs (time and value
     for each, as wrdata writes them).
     """
     longest = clocks + 16
-    bits = stream_bits(stream_path, first_edge + 1.5 * PERIOD, settle + longest, threshold)
+    bits = decided_bits(stream_path, first_edge, 0, settle + longest, threshold)
     length = window_length(bits, settle, clocks, longest)
     state = read_columns(state_path, 4)
     time = state[:, 0]
@@ -116,22 +123,27 @@ def offset_figures(stream_path, state_path, first_edge, settle, clocks, threshol
 
 
 def overload_figures(stream_path, state_path, step, first_edge, clocks, threshold):
-    """Recovery from overload: clocks after the input steps back to +0.25 FS until
-    every later 64-clock window holds its ones density within 0.02 of ideal, and the
-    peaks of both integrators' differential outputs over the whole run."""
+    """Recovery from overload and the integrator peaks.
+
+    recovery_clocks counts from the edge after the input steps back to +0.25 FS
+    to the start of the first 64-clock window whose ones density is within 0.02
+    of ideal. The peaks are those of both integrators' differential outputs over
+    the whole run.
+    """
     edges = int(np.ceil((step - first_edge) / PERIOD - 1e-9))
-    bits = stream_bits(stream_path, first_edge + (edges + 0.5) * PERIOD, clocks, threshold)
+    bits = decided_bits(stream_path, first_edge, edges, clocks, threshold)
     if bits.size < RECOVERY_WINDOW:
         raise MeasurementError(f"{bits.size} bits after the step, a window needs "
                                f"{RECOVERY_WINDOW}")
+    ideal = 0.5 + WAKE_INPUT_FS / 2
     sums = np.convolve(bits, np.ones(RECOVERY_WINDOW), mode="valid")
-    errors = np.abs(sums / RECOVERY_WINDOW - (0.5 + WAKE_INPUT_FS / 2))
-    outside = np.nonzero(errors > RECOVERY_TOLERANCE)[0]
-    if outside.size and outside[-1] == errors.size - 1:
-        raise MeasurementError("the last 64-clock window is still off; no recovery in the run")
-    recovery = int(outside[-1] + 1) if outside.size else 0
+    inside = np.nonzero(np.abs(sums / RECOVERY_WINDOW - ideal) <= RECOVERY_TOLERANCE)[0]
+    if inside.size == 0:
+        raise MeasurementError("no 64-clock window after the step comes within 0.02 of ideal")
+    recovery = int(inside[0])
     state = read_columns(state_path, 4)
     return {"recovery_clocks": recovery,
+            "density_after": float(bits[recovery:].mean()),
             "int1_peak_v": float(np.max(np.abs(state[:, 1]))),
             "int2_peak_v": float(np.max(np.abs(state[:, 3])))}
 

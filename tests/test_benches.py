@@ -35,7 +35,7 @@ def window(ones):
 @pytest.mark.parametrize("early, late, error", [(154, 160, 0.0), (160, 154, 6 / 256)])
 def test_wake_windows_in_either_order(tmp_path, early, late, error):
     path = tmp_path / "stream.txt"
-    write_stream(path, wake_bits(1e-6, window(early), window(late)))
+    write_stream(path, np.concatenate([[0], wake_bits(1e-6, window(early), window(late))]))
     figures = benches.wake_figures(path, 1e-6, 0.0, 0.6)
     assert figures["density_first"] == pytest.approx(early / 256)
     assert figures["density_second"] == pytest.approx(late / 256)
@@ -69,7 +69,7 @@ def test_offset_of_a_known_loop_within_a_tenth_of_a_millivolt(tmp_path, input_mv
 
 def test_offset_window_is_balanced_so_full_scale_error_drops_out(tmp_path):
     stream, state = write_loop_run(tmp_path, 1.3e-3)
-    bits = benches.stream_bits(stream, 1.5 * PERIOD, 56, 0.6)
+    bits = benches.decided_bits(stream, 0.0, 0, 56, 0.6)
     length = window_length(bits, 8, 32, 48)
     assert abs(weighted_count(bits, 8, length)) <= 1.0
     figures = benches.offset_figures(stream, state, 0.0, 8, 32, 0.6, 105e-9, 0.02)
@@ -137,9 +137,39 @@ def test_command_fails_without_run_folder_or_data(tmp_path, monkeypatch, capsys)
 
 
 def test_command_prints_figures(tmp_path, capsys):
-    write_stream(tmp_path / "stream.txt", wake_bits(1e-6, window(160), window(160)))
+    write_stream(tmp_path / "stream.txt",
+                 np.concatenate([[0], wake_bits(1e-6, window(160), window(160))]))
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 57.6\n")
     assert main(["wake", "--vdd", "1.2", "--dir", str(tmp_path), "--clock-count", "576"]) == 0
     out = capsys.readouterr().out
     assert "density_step = 0" in out
     assert "cpu_s_per_clock = 0.1" in out
+
+
+def overload_run(directory, after):
+    bits = np.concatenate([np.ones(200, dtype=int), after])
+    write_stream(directory / "stream.txt", np.concatenate([[0], bits]))
+    times = np.linspace(0.0, (bits.size + 1) * PERIOD, 50)
+    first = np.where(times < 100 * PERIOD, 0.4, -0.9)
+    np.savetxt(directory / "state.txt", np.column_stack([times, first, times, 0.5 * first]))
+    return directory / "stream.txt", directory / "state.txt"
+
+
+def test_overload_recovery_known_answer(tmp_path):
+    # 40 more ones, then 5 of 8: the window from clock 39 holds 41 ones, 0.016 off
+    after = np.concatenate([np.ones(40, dtype=int), np.tile([1, 1, 1, 1, 1, 0, 0, 0], 40)])
+    stream, state = overload_run(tmp_path, after)
+    figures = benches.overload_figures(stream, state, 200 * PERIOD, 0.0, 296, 0.6)
+    assert figures["recovery_clocks"] == 39
+    assert figures["int1_peak_v"] == pytest.approx(0.9)
+    assert figures["int2_peak_v"] == pytest.approx(0.45)
+
+
+def test_overload_without_recovery_or_state_fails(tmp_path):
+    stream, state = overload_run(tmp_path, np.ones(320, dtype=int))
+    with pytest.raises(MeasurementError):
+        benches.overload_figures(stream, state, 200 * PERIOD, 0.0, 296, 0.6)
+    stream, state = overload_run(tmp_path, np.tile([1, 1, 1, 1, 1, 0, 0, 0], 40))
+    state.unlink()
+    with pytest.raises(MeasurementError):
+        benches.overload_figures(stream, state, 200 * PERIOD, 0.0, 296, 0.6)
