@@ -10,7 +10,7 @@ BLOCK_BENCHES := dac_scale dac_isi ota1_loop ota1_gain ota2_loop ota2_step slice
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup typ corners wake overload crossed test check pending
+.PHONY: setup layout typ corners wake overload crossed test check pending
 
 setup: $(VENV)/.done
 
@@ -18,6 +18,12 @@ $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# OTA1 drawn from the kit's device generators into build/layout/ota1.gds
+layout:
+	rm -f build/layout/ota1.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota1.tcl </dev/null
+	test -s build/layout/ota1.gds
 
 # whole modulator at typical, -6 dBFS sine
 typ: setup
@@ -44,7 +50,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration, then the open items
-check: test
+check: layout test
 	set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending
 

@@ -87,13 +87,4 @@ XMOFF4 DC1 PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1
 XMOFF5 DC2 PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.18u ps=1.18u
 XMOFF6 NC PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.18u ps=1.18u
 
-* wire estimates
-CW1 D1N VSSA 5f
-CW2 D1P VSSA 5f
-CW3 OUTP VSSA 10f
-CW4 OUTN VSSA 10f
-CW5 NC VSSA 5f
-CW6 SENSE VSSA 3f
-CW7 IB VSSA 5f
-CW8 VBC VSSA 5f
 .ends ota1
