@@ -19,11 +19,14 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# OTA1 drawn from the kit's device generators into build/layout/ota1.gds
+# OTA1 drawn from the kit's device generators into build/layout/ota1.gds, then
+# extracted, with its parallel fingers merged for the whole-modulator runs
 layout:
-	rm -f build/layout/ota1.gds
+	rm -f build/layout/ota1.gds build/extracted/ota1.spice build/extracted/ota1_merged.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota1.tcl </dev/null
 	test -s build/layout/ota1.gds
+	signoff extract signoff/ota1.toml ota1
+	python3 layout/merge.py build/extracted/ota1.spice build/extracted/ota1_merged.spice
 
 # whole modulator at typical, -6 dBFS sine
 typ: setup
