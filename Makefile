@@ -10,7 +10,7 @@ BLOCK_BENCHES := dac_scale dac_isi ota1_loop ota1_gain ota2_loop ota2_step slice
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout typ corners wake overload crossed test check pending
+.PHONY: setup layout extract typ corners wake overload crossed test check pending
 
 setup: $(VENV)/.done
 
@@ -19,33 +19,36 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# OTA1 drawn from the kit's device generators into build/layout/ota1.gds, then
-# extracted, with its parallel fingers merged for the whole-modulator runs
+# OTA1 drawn from the kit's device generators into build/layout/ota1.gds
 layout:
-	rm -f build/layout/ota1.gds build/extracted/ota1.spice build/extracted/ota1_merged.spice
+	rm -f build/layout/ota1.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota1.tcl </dev/null
 	test -s build/layout/ota1.gds
+
+# OTA1 extracted, with its parallel fingers merged for the whole-modulator runs
+extract: layout
+	rm -f build/extracted/ota1.spice build/extracted/ota1_merged.spice
 	signoff extract signoff/ota1.toml ota1
 	python3 layout/merge.py build/extracted/ota1.spice build/extracted/ota1_merged.spice
 
 # whole modulator at typical, -6 dBFS sine
-typ: setup
+typ: setup extract
 	signoff sim signoff/ishwake.toml typ --corner tt
 
 # wake-up bench at every corner, one after the other
-corners: setup
+corners: setup extract
 	set -e; for corner in $(CORNERS); do \
 	  signoff sim signoff/ishwake.toml wake --corner $$corner; done
 
-wake: setup
+wake: setup extract
 	signoff sim signoff/ishwake.toml wake --corner $(CORNER)
 
 # recovery from 1.2 FS at ff_m40, where the loop filter is fastest; not in CI
-overload: setup
+overload: setup extract
 	signoff sim signoff/ishwake.toml overload --corner ff_m40
 
 # each block's shortest bench at the crossed corners of benches/crossed.toml; not in CI
-crossed: setup
+crossed: setup extract
 	set -e; for corner in $(CROSSED); do for bench in $(BLOCK_BENCHES); do \
 	  signoff sim benches/crossed.toml $$bench --corner $$corner; done; done
 
@@ -53,7 +56,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration, then the open items
-check: layout test
+check: extract test
 	set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending
 
