@@ -56,6 +56,11 @@ Vg2n vg2n 0 {vdd/2}
 * DOUT load
 Xload dload dloadn clk dout vddd vddd 0 sg13g2_dfrbp_1
 
+* Start the retiming flops with the bit low. The operating point may otherwise
+* leave D and DB equal, and the DAC's filtered gates then drift for microseconds.
+.ic v(xclk.xflopd.net6)=1 v(xclk.xflopd.net4)=0 v(xclk.xflopd.net5)=0 v(xclk.xflopd.net2)=1
++ v(xclk.xflopdb.net6)=0 v(xclk.xflopdb.net4)=1 v(xclk.xflopdb.net5)=1 v(xclk.xflopdb.net2)=0
+
 .options method=gear reltol=1e-4
 .control
 save v(vddd) v(clkc) v(q) v(d) v(db) v(inp) v(inn) v(dn) i(vg1p) i(vg1n) i(vddcmp) i(vddclk)

@@ -4,47 +4,78 @@
 * power-down inverter
 Xpdb pdb PD VDDA VSSA sg13g2_inv_1
 
-* PMOS reference branch
-* It carries twice the output current, so the mirror adds at most half of the source's
-* own noise power. Two unit resistors and a switch twice as wide keep the 2:1 ratio.
-XRpr1 VDDA pref_r VSSA rppd w=1u l=18u
-XRpr2 VDDA pref_r VSSA rppd w=1u l=18u
-XEpr pref_r PD pref_s VDDA sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=18.8u ps=28.2u
-XMpr IBP IBP pref_s VDDA sg13_lv_pmos w=80u l=2u ng=16 ad=13.6p as=15.3p pd=89u ps=99u
+* wake-up window
+* PD is delayed by about 0.25 us through an RC. Until then, TGs short both gate
+* filters, so the output gates follow their diodes instead of settling through
+* 20 kOhm. The PMOS capacitor carries no gate leakage while PD is high.
+XRdl PD pdl VSSA rppd w=0.5u l=50u b=11
+XCdl VDDA pdl VDDA VDDA sg13_lv_pmos w=40u l=4u ng=4 ad=6.8p as=10.2p pd=1.36u ps=22u
+Xdl1 pdl_n pdl VDDA VSSA sg13g2_inv_1
+Xdl2 pdl_b pdl_n VDDA VSSA sg13g2_inv_1
+
+* PMOS reference branch, 2:1 to the source
+* Self-biased cascode: the line IBP is the cascode gate and pg sits one Rb drop
+* above it. The cascode holds the main drain, so DAC1 and DAC2, with lines six
+* times apart, both copy to within a percent.
+XRpr1 VDDA pr_s VSSA rppd w=1u l=18u
+XRpr2 VDDA pr_s VSSA rppd w=1u l=18u
+XMpr pr_d pg pr_s VDDA sg13_lv_pmos w=160u l=2u ng=32 ad=27.2p as=28.9p pd=10.9u ps=21.6u
+XSpr pr_d PD pr_e VDDA sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=0.68u ps=17.4u
+XMprc pg IBP pr_e pr_e sg13_lv_pmos w=160u l=1u ng=32 ad=27.2p as=28.9p pd=10.9u ps=21.6u
+XRpb pg IBP VSSA rppd w=1u l=1u
 XCpr IBP pdb VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * PMOS source
-* 40/2 um runs near 0.15 V overdrive for 1/f and matching; the 4.7 kOhm rppd takes
-* 0.12 V and halves the flicker noise. The short switch cuts the path in power-down,
-* because the long device leaks about 0.5 uA at ff_125 with its gate at the rail.
-XRps VDDA psrc_r VSSA rppd w=1u l=18u
-XEps psrc_r PD psrc_s VDDA sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.4u ps=18.8u
-XMps psrc IBP psrc_s VDDA sg13_lv_pmos w=40u l=2u ng=8 ad=6.8p as=8.5p pd=45u ps=55u
+* The short switch between main and cascode cuts the path in power-down, where
+* the long devices leak at 125 C, and the cascode hides its noise.
+XRps VDDA ps_s VSSA rppd w=1u l=18u
+XMps ps_d pgf ps_s VDDA sg13_lv_pmos w=80u l=2u ng=16 ad=13.6p as=15.3p pd=5.44u ps=16.1u
+XSps ps_d PD ps_e VDDA sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XMpsc psrc IBP ps_e ps_e sg13_lv_pmos w=80u l=1u ng=16 ad=13.6p as=15.3p pd=5.44u ps=16.1u
 
-* NMOS reference branch
-XRnr1 nref_s nref_r VSSA rppd w=1u l=18u
-XRnr2 nref_s nref_r VSSA rppd w=1u l=18u
-XEnr nref_r pdb VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.4u ps=18.8u
-XMnr IBN IBN nref_s VSSA sg13_lv_nmos w=40u l=2u ng=8 ad=6.8p as=8.5p pd=45u ps=55u
+* source gate filter, about 1.5 MHz
+XRpf pg pgf VSSA rppd w=0.5u l=38u
+XCpf VDDA pgf VDDA VDDA sg13_lv_pmos w=36u l=4.5u ng=4 ad=6.12p as=9.18p pd=1.36u ps=20u
+XBpp pg pdl_n pgf VDDA sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBpn pg pdl_b pgf VSSA sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* NMOS reference branch, 2:1 to the sink
+* 4u/4u fingers keep DAC2's main gate above 0.25 V at ff_125, so both the
+* main and the reference cascode stay saturated at 4.3 uA.
+XRnr1 nr_s VSSA VSSA rppd w=1u l=12u
+XRnr2 nr_s VSSA VSSA rppd w=1u l=12u
+XMnr nr_d ng nr_s VSSA sg13_lv_nmos w=16u l=4u ng=4 ad=2.72p as=4.08p pd=1.36u ps=10u
+XSnr nr_d pdb nr_e VSSA sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
+XMnrc ng IBN nr_e VSSA sg13_lv_nmos w=80u l=2u ng=16 ad=13.6p as=15.3p pd=5.44u ps=16.1u
+XRnb IBN ng VSSA rppd w=1u l=0.5u
 XCnr IBN PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * NMOS sink
-XRns nsnk_s nsnk_r VSSA rppd w=1u l=18u
-XEns nsnk_r pdb VSSA VSSA sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMns nsnk IBN nsnk_s VSSA sg13_lv_nmos w=20u l=2u ng=4 ad=3.4p as=5.1p pd=23u ps=33u
+XRns ns_s VSSA VSSA rppd w=1u l=12u
+XMns ns_d ngf ns_s VSSA sg13_lv_nmos w=8u l=4u ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
+XSns ns_d pdb ns_e VSSA sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMnsc nsnk IBN ns_e VSSA sg13_lv_nmos w=40u l=2u ng=8 ad=6.8p as=8.5p pd=2.72u ps=13.4u
+
+* sink gate filter
+XRnf ng ngf VSSA rppd w=0.5u l=38u
+XCnf VSSA ngf VSSA VSSA sg13_lv_nmos w=36u l=4.5u ng=4 ad=6.12p as=9.18p pd=1.36u ps=20u
+XBnn ng pdl_b ngf VSSA sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBnp ng pdl_n ngf VDDA sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * steering switches, D high sources into OUTP and sinks from OUTN
-* L = 0.5 um lowers the threshold, and the PMOS pair sits in its own n-well on psrc
-* to lose the body effect, so the sources keep about 0.4 V at 1.08 V. Wider or longer
-* switches only add capacitance at the virtual grounds.
-XSpp OUTP DB psrc psrc sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=5.4u ps=10.8u
-XSpn OUTN D psrc psrc sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=5.4u ps=10.8u
-XSnn OUTN D nsnk VSSA sg13_lv_nmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XSnp OUTP DB nsnk VSSA sg13_lv_nmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* L = 0.5 um lowers the threshold, and the PMOS pair sits in its own n-well on
+* psrc to lose the body effect. Wider switches leave more headroom but couple
+* more charge from D and DB into the virtual grounds.
+XSpp OUTP DB psrc psrc sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
+XSpn OUTN D psrc psrc sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
+XSnn OUTN D nsnk VSSA sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
+XSnp OUTP DB nsnk VSSA sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
 
 * wire estimates, with the switch n-well on psrc
 Cw_psrc psrc VSSA 15f
 Cw_nsnk nsnk VSSA 5f
+Cw_pgf pgf VSSA 5f
+Cw_ngf ngf VSSA 5f
 Cw_outp OUTP VSSA 5f
 Cw_outn OUTN VSSA 5f
 .ends dac
