@@ -87,5 +87,7 @@ echo "rise_charge_fc = $&rise_fc"
 echo "fall_charge_fc = $&fall_fc"
 echo "delay_ps = $&delay_ps"
 echo "asymmetry = $&asymmetry"
+let asymmetry_size = abs(asymmetry)
+echo "asymmetry_size = $&asymmetry_size"
 .endc
 .end

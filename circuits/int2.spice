@@ -15,17 +15,18 @@ XR2n INN VGN VSSA rppd w=0.5u l=45.2u
 * Rz and C2 are trimmed so that the output at the comparator's decision, T/2
 * after a DAC2 edge, carries the planned I2 Rz step and I2/C2 ramp. The OTA
 * needs an input error of the ramp rate over its bandwidth, which costs 5 to 8 %
-* of the step and grows with absolute temperature (weak-inversion gm), and
-* DAC2's own transition costs another 2 to 4 %. Rz is therefore 2.57 kOhm of
-* rppd plus 160 Ohm of rsil, whose 3100 ppm/K follows the OTA's share, 8.4 %
-* above the planned 2.52 kOhm at tt. The same input error drives current through
-* R2 and slows the ramp by about 1 %, so C2 is 7.9 pF instead of 8 pF.
+* of the step and grows with absolute temperature (weak-inversion gm), and the
+* charge that DAC2's switches couple at each edge acts as 0.6 to 0.9 ns of delay,
+* which costs another 5 to 13 %. Rz is therefore 2.69 kOhm of rppd plus 160 Ohm
+* of rsil, whose 3100 ppm/K follows the OTA's share, 13 % above the planned
+* 2.52 kOhm at tt. The same input error drives current through R2 and slows the
+* ramp by about 1 %, so C2 is 7.9 pF instead of 8 pF.
 XC2p VGP midp cap_cmim w=72.5u l=72.5u
-XRzp midp rzp VSSA rppd w=2u l=19.65u
+XRzp midp rzp VSSA rppd w=2u l=20.5u
 XRtp rzp OUTN VSSA rsil w=1u l=22u
 XCfp midp OUTN cap_cmim w=18u l=18u
 XC2n VGN midn cap_cmim w=72.5u l=72.5u
-XRzn midn rzn VSSA rppd w=2u l=19.65u
+XRzn midn rzn VSSA rppd w=2u l=20.5u
 XRtn rzn OUTP VSSA rsil w=1u l=22u
 XCfn midn OUTP cap_cmim w=18u l=18u
 
