@@ -47,10 +47,12 @@ wake: setup extract
 overload: setup extract
 	signoff sim signoff/ishwake.toml overload --corner ff_m40
 
-# each block's shortest bench at the crossed corners of benches/crossed.toml; not in CI
+# each block's shortest bench at the crossed corners of benches/crossed.toml; not in CI.
+# Every pair runs, and the target fails at the end if any missed a row or stopped.
 crossed: setup extract
-	set -e; for corner in $(CROSSED); do for bench in $(BLOCK_BENCHES); do \
-	  signoff sim benches/crossed.toml $$bench --corner $$corner; done; done
+	missed=0; for corner in $(CROSSED); do for bench in $(BLOCK_BENCHES); do \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner || missed=1; done; done; \
+	exit $$missed
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-Ishwake input-referred offset: 0 V input, about 32 clocks counted and corrected by the first integrator's state
+Ishwake input-referred offset: 0 V input, a few dozen clocks counted and corrected by the first integrator's state
 .include ../circuits/ishwake.spice
 .include harness.inc
 
@@ -6,14 +6,20 @@ Vinp inp_src 0 {vdd/2}
 Vinn inn_src 0 {vdd/2}
 Vpd pd_src 0 0
 
-* start from the reset state that power-down leaves, every integrating capacitor empty
+* Start from the reset state that power-down leaves, every integrating capacitor
+* empty and the retiming flops holding a low bit (the operating point alone can
+* leave D and DB both high).
 .ic v(xdut.vg1p)={vdd/2} v(xdut.vg1n)={vdd/2} v(xdut.out1p)={vdd/2} v(xdut.out1n)={vdd/2}
 + v(xdut.vg2p)={vdd/2} v(xdut.vg2n)={vdd/2} v(xdut.xint2.midp)={vdd/2} v(xdut.xint2.midn)={vdd/2}
 + v(xdut.out2p)={vdd/2} v(xdut.out2n)={vdd/2}
++ v(xdut.xclocking.xflopd.net6)={vddd} v(xdut.xclocking.xflopd.net4)=0
++ v(xdut.xclocking.xflopd.net5)=0 v(xdut.xclocking.xflopd.net2)={vddd}
++ v(xdut.xclocking.xflopdb.net6)=0 v(xdut.xclocking.xflopdb.net4)={vddd}
++ v(xdut.xclocking.xflopdb.net5)={vddd} v(xdut.xclocking.xflopdb.net2)=0
 
 .control
 save v(qload) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
-tran 1n 1.82u
+tran 1n 1.44u
 rusage time
 wrdata stream.txt v(qload)
 let first = v(xdut.out1p) - v(xdut.out1n)

@@ -20,27 +20,70 @@ Bench reference sagging at ss_m40
    saturation at 1.08 V and -40 C. The mirror is now 40 um wide.
 
 DAC reference lines still 5 to 14 % high
-   With equal fingers the bias block still delivers 5.4 times IBIAS on IN1
-   and 5.15 times on IP1 at tt (5.72 and 5.43 at ff_m40, 4.91 and 4.71 at
-   ss_m40), against 5.0. The cause is channel-length modulation: the long
-   mirror devices see drain voltages set by the receiving diodes, not by their
-   own diode, and in this kit a long device has a gm/gds of only 25 to 35. The
-   DAC divides by exactly two, so I1 is 27.4 uA at tt instead of 25 uA and full
-   scale is about 10 % large. This is open. Cascoded or drain-matched mirrors
-   are the fix, within the 1.08 V headroom.
+   With equal fingers the bias block still delivered 5.4 times IBIAS on IN1
+   and 5.15 times on IP1 at tt, and DAC2 ran up to 26 % high, so I2/I1 was
+   0.19 against 0.171. Each long mirror device saw its receiving diode's drain
+   voltage, not its own, and a long device here has a gm/gds of only 25 to 35.
+   Every mirror in the bias block and both DAC mirrors are now self-biased
+   cascodes. The cascode gates sit on the line that feeds each reference and
+   the main gates one Rb drop below it, so every main drain sits at its
+   reference's voltage. dac_scale gives full scale 0.982 to 1.017 Vpp and I2/I1
+   0.1734 to 0.1744 over the corners. About 1.1 % of the spread is the bench's
+   1 kOhm source, which does not track rppd.
 
-DAC1 noise dominated by the reference chain
-   The .noise run of DAC1 with the bias block and the bench reference
-   (dac_noise) gives 220 nV/rtHz input-referred at ss_125 and 224 nV/rtHz at
-   ss_m40, averaged over 1 kHz to 250 kHz, against a 45 nV/rtHz budget. The
-   DAC alone contributes 36 nV/rtHz. The rest is the bench reference mirror
-   (158 nV/rtHz) and the bias block's NMOS reference (143 nV/rtHz), which the
-   source and sink both copy, so their noise adds in phase, with a gain of 5
-   from IBIAS to the differential output current. About 60 % of it is 1/f
-   noise, which the bitstream partly moves out of band, so the static-D run
-   overstates it. This is open and bears on the SNDR row of the model. A
-   quieter reference and bias chain is needed (degenerated mirrors, larger
-   reference current, or a filter that is bypassed at wake-up).
+NMOS mirrors soft at ff_125
+   With 1u/4u NMOS fingers at 0.2 V drain-source the lines came out 1 to 2 %
+   high at ff_125, where a long NMOS still gains 7 % of current between 0.2 and
+   0.3 V. The main fingers are now 1u/6u, which puts about 0.3 V on every main
+   drain there, and the 8u/0.5u cascodes leave room for it.
+
+DAC2 reference cascode out of saturation
+   The DAC cell is placed twice with lines six times apart. With wide long
+   mains, DAC2's NMOS main gate fell to 0.13 V at ff_125, its reference cascode
+   left saturation and the sink came out 3 to 10 % high. The NMOS mains are now
+   4u/4u, which keeps that gate above 0.25 V.
+
+Power-down clamps shorted through Rb
+   The first self-biased bias block clamped the IBIAS pin to VDDA and nref to
+   VSSA with Rb between them, and drew 260 uA in power-down. A transmission gate
+   in series with each Rb now opens in power-down. Its PMOS well had to move to
+   the pin side, because a well on the Rb side was forward-biased from the pin
+   and drew 9 uA.
+
+MOS capacitor wired as a junction
+   The first DAC gate filter had its NMOS capacitor's drain on the filter node.
+   It leaked 100 nA at ff_125 through the 20 kOhm filter resistor, a 2 mV gate
+   offset. The gate is now the filter terminal.
+
+Wide PMOS fingers in the model
+   A single 32 um PMOS finger needs 60 mV more source-gate voltage than two
+   16 um fingers in the PSP model, so PMOS fingers are kept at 10 um or less.
+
+DAC1 noise from the reference chain
+   dac_noise gave 220 nV/rtHz input-referred at ss_125 with the bit held, of
+   which the DAC alone was 36. In the loop the bit folds the chain's noise from a
+   few MHz to 16 MHz into the band at full density, and below the band it is a
+   gain noise, 0.35 of its density at -6 dBFS. The cascoded, degenerated chain
+   now gives 90 nV/rtHz in band with the bit held and 26 nV/rtHz averaged over
+   2 to 16 MHz, which the DACs' own 1.5 MHz gate filters bring about. Taken as
+   the bit folds it, DAC1 is 41 nV/rtHz against 45, and the total with Rin and
+   OTA1 is 53.9 against 55 at ss_125. The filters are shorted for the first
+   0.25 us after PD falls, because a 20 kOhm filter settling from its clamp
+   alone took 0.6 us, and the bypass gates had to be 4u/0.5u, since 1u/0.13u
+   switches barely conducted at mid-rail.
+
+Bench reference: slow tail on IBIAS, then time-step stops
+   A first quiet reference filtered its output gate with 49 pF. Every pin
+   voltage step, as at each power-down release, coupled into that gate and left
+   a 300 ns tail on IBIAS, so the DAC currents took 1 us to come within 2 %.
+   Without the filter and with a tenfold front branch the tail was gone, but its
+   30 pF of gates made a tt wake run stop twice with a time step too small on
+   the reference's line node, and a 1 pF decoupling capacitor only moved the
+   stop. The reference is now a fixed voltage across the input resistor's
+   geometry, copied by a current-controlled source into a 5:1 degenerated,
+   cascoded PMOS mirror, with no controlled-source loop. Its IBIAS noise is
+   1.1 pA/rtHz in band at ss_125, and the DAC currents settle within 361 ns of
+   PD falling there.
 
 First OTA
 ---------
@@ -84,6 +127,53 @@ Input-referred noise over budget
    This is open. About ten times the gate area in pair and loads, with the
    compensation redone for the larger VG capacitance, is the estimate.
 
+First OTA layout
+----------------
+
+Serpentine rppd extracted as the wrong resistor
+   Magic's serpentine rppd (snake 1) came back from the flattened GDS as one
+   84.7 um device with both ends on one net, plus a 0.3 um sliver, and LVS
+   failed. Every bent resistor is now drawn as straight bars in series, joined
+   by metal1, whose lengths add up to what the kit's LVS compares for a bent
+   resistor, (b+1) l + b (2 w + 0.18 um). XRB1, for example, is 40 bars of
+   49.15 um.
+
+No resistor found by LVS
+   Magic writes rppd without the EXTBlock layer (111/0). layout/extblock.py
+   adds it 0.18 um around the resistor poly, fills gaps under 0.31 um, and runs
+   from the layout script after the GDS is written.
+
+Metal2 errors from the generator's own vias
+   The MOS generator's default vias broke metal2 spacing and area on small
+   devices (0.5/0.13 um, and 4/0.5 um with joined gates). We draw metal1-only
+   strips and place every via in the script. Unused 0.13 um and 0.5 um gate
+   contacts get extra metal1 to reach the minimum area.
+
+Pair dummies seen as extra devices
+   Dummies with the gate on VSSA and both diffusions on C1N stayed in the LVS
+   netlist, because only fully shorted devices are dropped. Each dummy now has
+   gate, source and drain on the net of its end column.
+
+INP shorted to C1N
+   The metal2 gate lines ran over the dummies' gate via pads on the way to their
+   metal3 riser. The dummy vias moved to the other side of each row.
+
+Extracted common-mode loop unstable
+   With the first wiring the extracted CMFB margin was -126 deg at ss_m40 and
+   -140 deg at ff_m40, against 141 and 138 deg on the schematic. Removing
+   capacitor groups from the extracted netlist one at a time found 20.7 fF
+   between CMB and SENSE, from metal4 tracks side by side for 150 um. That
+   coupling of the output common mode into the load gates closes the positive
+   first-stage common-mode loop again. A VSSA track now separates SENSE from
+   CMB, CMB no longer runs beside the outputs, 2.1 fF remains, and the margins
+   are 127 and 140 deg.
+
+Slow operating points on the extracted OTA1
+   Each rppd bar's body is a node that only capacitors reach in the extracted
+   netlist (146 in OTA1), so every operating point went into dynamic gmin
+   stepping and ota1_gain at ss_m40 took over 5 minutes. rshunt of 1e12 Ohm
+   in every sign-off simulation takes it to 45 s with the same gain.
+
 Second OTA and integrator
 -------------------------
 
@@ -101,18 +191,32 @@ Step bench spike at t = 0
    drifts by only picoamps over the run.
 
 DAC2 step short of I2 Rz
-   ota2_step prints OTA2's output at T/4 after a DAC2 step, less the ideal
-   ramp, as a fraction of I2 Rz. The plan aims for 0.98 to 1.02. The first
-   cut gives 0.86 at tt with a stand-in DAC and 0.67 with the real one.
-   After the common-mode fix below it gives 0.69 at tt, 0.76 at ss_m40,
-   0.65 at ss_125 and 0.61 at ff_125. Why the real DAC gives less than the
-   stand-in is not yet known. To
-   ramp at I2/C2 the OTA needs an input error of about the ramp rate over its
-   bandwidth, which shows up as a shortfall of about 1/(2 pi fc Rz C2), 8 %
-   at 96 MHz. A larger Miller capacitor (0.79 pF, 67 MHz) gave 0.79, a smaller
-   one (0.54 pF, 96 MHz) 0.86, and more current in the first stage (122 MHz)
-   0.87 with the common-mode margin down to 44 deg. This is open. The model
-   will take the measured step, and a slightly larger Rz is the other fix.
+   The first ota2_step printed 0.69 at tt and 0.61 at ff_125 of I2 Rz at T/4.
+   It took its zero where D crosses mid-supply, and by then the switch gate
+   charge had already moved OTA2's output 11 to 15 mV the wrong way. The bench
+   now takes the mean level over the 5 ns before the edge as its zero and reads
+   the output at T/2, where the comparator decides. Measured that way the old
+   OTA gave 0.85 to 0.91 of I2 Rz. The OTA needs an input error of the ramp rate
+   over its bandwidth, which cost 5 to 8 % and grew with absolute temperature
+   because gm is in weak inversion, and DAC2's own transition cost another 2 to
+   4 %. Nulling resistors of 2.6 kOhm put the Miller zero on the second pole and
+   gained about 10 deg, so Cc fell from 0.54 pF to 0.3 pF and the crossover rose
+   from 106 MHz to 194 MHz at tt. Rz became 2.57 kOhm of rppd plus 160 Ohm of
+   rsil, whose 3100 ppm/K follows the lag. The step is now 0.984 to 1.008 of
+   I2 Rz at every corner (direct_share).
+
+Ramp 1 to 2.5 % slow
+   The OTA's input error also drives current through R2, and at ss_125 the
+   output is still settling at T/2. C2 is 7.9 pF instead of 8 pF, and the ramp
+   is now 0.988 to 1.006 of I2/C2 (ramp_share).
+
+Tail at 71 uA instead of 50 uA
+   A stack of three 1 um devices mirrored from one 1 um device ran 26 % high,
+   because the threshold depends on L, and the output stage ran 150 uA instead
+   of 120 uA from drain-voltage differences. Every NMOS source in OTA2, the
+   bias termination included, is now the same three-device stack with 10 um
+   fingers. Equal finger widths matter here: an output stage with 11.5 um
+   fingers gave the same current for 4 % less width.
 
 OTA2 outputs pulled to VSSA in power-down
    The first OTA2 clamped its outputs to VSSA while powered down. Through the
@@ -139,15 +243,26 @@ Loop bench latched with the input pair off
    and the operating point settled with the outputs at 14 mV. The servo now
    closes the differential mode only, through linear controlled sources.
 
-Loose common-mode hold after the CM fix
-   The CM-only diode loads lower the CMFB loop's DC gain. The output common
-   mode sits 5 mV off VCM at tt and up to 22 mV at ss_m40, and a 5 uA CM step
-   moves it by 13 mV. This is open. More CMFB amplifier gain is the next step.
+Output common mode 22 mV off VCM
+   The CMFB trimmed only a fifth of the first-stage load current, while the
+   trim it needed was the small difference between the tail and output-stage
+   ratios (0.25 against 0.625 IB). The CMFB-driven loads now carry about half
+   the first-stage current, the CMFB pair is wide and runs in weak inversion,
+   and the ratios agree at tt. The output common mode stays within 8 mV of VCM
+   and the common-mode margin is 70 to 75 deg. Loads with two thirds of the
+   current on the CMFB held 5 mV, but weakened the first stage's common-mode
+   diode, and the return through C2 with the CMFB held rose to -3 dB at ss_m40.
+   Cross-coupled CMFB loads found a second operating point at ss_m40 with the
+   output stage off, so they were dropped.
 
-ota2_step stops at its first time step
-   At one or two corners the step bench stops at a few femtoseconds with a
-   time step too small, on a node that changes from run to run. Servo
-   inductors of 10 H instead of 1 kH helped at some corners. This is open.
+ota2_step stopped at its first time step
+   ss_125 and ff_m40 stopped at 0.1 ps on node vgp with 10 H servo inductors.
+   The servo is now a bench integrator whose state is the current in microamps
+   on 10 pF. It acts as the inductor did and keeps the matrix well scaled.
+
+Slower OTA2 bias line after the stack change
+   The stacks put 990 um2 of gate on IB instead of 288 um2, so IB now settles
+   to 2 % in 360 ns at ss_125 instead of 180 ns, inside the 0.5 us budget.
 
 Comparator, clocking and DAC
 ----------------------------
@@ -175,8 +290,30 @@ DAC source headroom
 
 D and DB skew of 33 ps
    Q lags Q_N inside the kit flop. D from Q_N through an inv_2, DB from Q
-   through an inv_4 and a cross-coupled inv_1 pair bring the skew to 8 to
+   through an inv_4 and a cross-coupled inv_1 pair brought the skew to 8 to
    19 ps.
+
+Charge per DAC1 transition depended on its direction
+   Long transient runs carried a second harmonic at -76 to -71 dBc, and in an
+   ideal loop a charge per DAC1 transition of about 2e-3 of I1 T that does not
+   change sign with the direction gives that. One flop driving D from Q_N and DB
+   from Q always crossed in the same order, and dac_isi measured 2.1e-3 of I1 T
+   (9.6e-4 with the cascoded DAC). Twin flops on Q and QB, each with its own
+   inv_4, make the edges of a rising bit the mirror image of a falling bit's.
+   Their crossings are 16 to 48 ps apart, yet dac_isi gives at most 3e-5 of
+   I1 T at every corner.
+
+Steering switch width and charge per transition
+   16 um steering switches raised the charge per transition from 24 to 61 fC,
+   1.2 ns of equivalent delay. 8 um PMOS and 4 um NMOS switches give 31 to
+   38 fC (0.56 to 0.86 ns) and still leave the output cascodes saturated.
+
+dac_isi start state
+   The operating point left the retiming flops in either state, once with D
+   and DB both high, so one side of the DAC collapsed and the transitions
+   drifted by 3 fC over the run. Neither a nodeset nor a reset pulse fixed it,
+   since the reset leaves D and DB both low. An initial condition on the latch
+   nodes now starts the flops with the bit low.
 
 Benches
 -------
