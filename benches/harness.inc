@@ -27,8 +27,11 @@ XDUT vdda 0 vddd 0 inp inn clk pd ibias dout ishwake
 * DOUT load: a kit flop on the rising edge
 Xload qload qload_n clk dout vbench vbench 0 sg13g2_dfrbp_1
 
-* The default vntol of 1 uV and abstol of 1 pA could not be met on strongly
-* driven nodes once a step had to be cut, and runs stopped with a time step too
-* small after the retiming flop's master latch flipped. 10 uV and 0.1 nA are far
-* below what any figure resolves.
+* Every whole-modulator deck runs its transient with a 0.5 ns maximum step.
+* With 1 ns, runs stopped with a time step too small about 1 ns after a rising
+* clock edge: a step of 70 to 120 ps passed over the comparator's decision and
+* the retiming flop's master latch flipping, and Newton never recovered. The
+* named node varied (the bench clock buffer, the bench reference). vntol and
+* abstol are loosened because at the tiny steps after such a cut the default
+* 1 uV and 1 pA could not be met on strongly driven nodes.
 .options method=gear abstol=1e-10 vntol=1e-5
