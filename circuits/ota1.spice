@@ -36,11 +36,13 @@ XCBC VBC VSSA cap_cmim w=18.3u l=18.3u
 * first-stage common mode
 * The 1 MOhm midpoint sets the load gates. The caps across it keep the loads
 * diode-like for common mode above 300 kHz. Without them, C1 and the tail
-* close a positive common-mode loop around 2 MHz.
+* close a positive common-mode loop around 2 MHz. We make them 0.6 pF, twice
+* what the schematic needs, to keep that loop stable against a few fF of
+* wiring coupling from the outputs into CMB.
 XRB1 D1N CMB VSSA rppd w=0.5u l=48u b=39
 XRB2 D1P CMB VSSA rppd w=0.5u l=48u b=39
-XCB1 D1N CMB cap_cmim w=14.1u l=14.1u
-XCB2 D1P CMB cap_cmim w=14.1u l=14.1u
+XCB1 D1N CMB cap_cmim w=16u l=25u
+XCB2 D1P CMB cap_cmim w=16u l=25u
 
 * output stage, about 220 uA a side at tt
 XM5 OUTP D1N VDDA VDDA sg13_lv_pmos w=192u l=1u ng=24 ad=32.6p as=35.4p pd=8.16u ps=24.8u

@@ -174,6 +174,18 @@ Slow operating points on the extracted OTA1
    stepping and ota1_gain at ss_m40 took over 5 minutes. rshunt of 1e12 Ohm
    in every sign-off simulation takes it to 45 s with the same gain.
 
+Common-mode loop unstable again at ss_bcs_m40
+   At the crossed corner ss_bcs_m40 the extracted CM margin read -125.9 deg,
+   against 142 deg on the schematic. Deleting capacitors from the extracted
+   netlist traced it to about 4.5 fF of coupling from OUTP, OUTN and SENSE into
+   CMB, which is enough because the first-stage common-mode loop peaks by about
+   41 dB near 1.5 MHz. XCB1 and XCB2 were doubled to 0.6 pF (16 um by 25 um)
+   without growing the cell, and XCS now sits above them with SENSE and its
+   output connection kept off the CMB plate, which leaves 3.3 fF. On the
+   extracted OTA1, ota1_loop gives a CM margin of 126.5 deg and a PM of 59.3
+   deg at ss_bcs_m40 (benches/crossed.toml), 136.7 and 57.6 deg at ff_m40, and
+   128.9 and 67.5 deg at ss_m40, and ota1_gain gives 67.2 dB at ss_m40.
+
 Second OTA and integrator
 -------------------------
 

@@ -629,8 +629,8 @@ proc topstack {x y to} {
     stack $x $y $to 5
 }
 
-proc mim {name w x y} {
-    place $name [generate cap_cmim w $w l $w] $x $y
+proc mim {name w l x y} {
+    place $name [generate cap_cmim w $w l $l] $x $y
 }
 
 # channel tracks on metal4 between the core and the passives
@@ -641,15 +641,15 @@ set yShield 59.4
 set yCMBT 60.2
 set yD1 61.0
 set yOUT 61.8
-hwire metal4 $ySENSE -76.2 76.2
+hwire metal4 $ySENSE -57.5 57.5
 hwire metal4 $yShield -76.2 76.2
 stack [expr {-$xVSS}] $yShield 3 4
 stack $xVSS $yShield 3 4
 hwire metal4 $yCMBT -74.72 74.72
 hwire metal4 $yD1 -69.0 $xD1N
 hwire metal4 $yD1 $xD1P 69.0
-hwire metal4 $yOUT -62.0 $xOUTP
-hwire metal4 $yOUT $xOUTN 62.0
+hwire metal4 $yOUT -28.65 $xOUTP
+hwire metal4 $yOUT $xOUTN 28.65
 vwire metal3 $xSENSE [expr {$yE + 5.34}] $ySENSE
 vwire metal3 $xCMB $yCMBT $trackOf(CMB)
 foreach {x y} [list $xSENSE $ySENSE $xCMB $yCMBT $xD1N $yD1 $xOUTP $yOUT $xD1P $yD1 $xOUTN $yOUT] {
@@ -682,26 +682,26 @@ foreach {s half} {-1 P 1 N} {
     stack $xC $yCMBT 3 4
 
     # Miller cap with its zero resistor above it
-    mim XCC$half 30 [expr {$s*44.1}] 79.6
-    stack [expr {$s*30.5}] 62.9 3 5
-    rect metal5 [expr {$s*29.5}] 62.4 [expr {$s*31.5}] 64.5
-    vwire metal3 [expr {$s*30.5}] 62.9 $yOUT
-    stack [expr {$s*30.5}] $yOUT 3 4
-    resistor XRZ$half 1 4.4 1 [expr {$s*44.1}] 99.0 top
+    mim XCC$half 30 30 [expr {$s*42.25}] 79.6
+    stack [expr {$s*28.65}] 62.9 3 5
+    rect metal5 [expr {$s*27.65}] 62.4 [expr {$s*29.65}] 64.5
+    vwire metal3 [expr {$s*28.65}] 62.9 $yOUT
+    stack [expr {$s*28.65}] $yOUT 3 4
+    resistor XRZ$half 1 4.4 1 [expr {$s*42.25}] 99.0 top
     set yLow [expr {99.0 - 2.48}]
     set yHigh [expr {99.0 + 2.48}]
     stack [expr {$s*27.0}] $yD1 3 4
     vwire metal3 [expr {$s*27.0}] $yD1 $yLow
     stack [expr {$s*27.0}] $yLow 2 3
-    hwire metal2 $yLow [expr {$s*27.0}] [expr {$s*44.1}]
-    stack [expr {$s*44.1}] $yLow 1 2
-    rect metal6 [expr {$s*38.5}] 90 [expr {$s*40.5}] 103.9
-    topstack [expr {$s*39.5}] 103.0 1
-    hwire metal1 103.0 [expr {$s*39.5}] [expr {$s*44.1}]
-    vwire metal1 [expr {$s*44.1}] $yHigh 103.0
+    hwire metal2 $yLow [expr {$s*27.0}] [expr {$s*42.25}]
+    stack [expr {$s*42.25}] $yLow 1 2
+    rect metal6 [expr {$s*36.65}] 90 [expr {$s*38.65}] 103.9
+    topstack [expr {$s*37.65}] 103.0 1
+    hwire metal1 103.0 [expr {$s*37.65}] [expr {$s*42.25}]
+    vwire metal1 [expr {$s*42.25}] $yHigh 103.0
 
     # first-stage common-mode cap
-    mim XCB$half 14.1 [expr {$s*69.0}] 72.65
+    mim XCB$half 16 25 [expr {$s*68.1}] 78.1
     rect metal6 [expr {$s*68.0}] 62.0 [expr {$s*70.0}] 66.5
     topstack [expr {$s*69.0}] 62.6 3
     vwire metal3 [expr {$s*69.0}] 62.6 $yD1
@@ -710,16 +710,17 @@ foreach {s half} {-1 P 1 N} {
     stack [expr {$s*74.72}] 63.8 3 5
     vwire metal3 [expr {$s*74.72}] 63.8 $yCMBT
 
-    # output sense cap
-    mim XCS$half 8 [expr {$s*69.0}] 86.9
-    rect metal6 [expr {$s*66.5}] 86.0 [expr {$s*61.2}] 88.0
-    topstack [expr {$s*62.0}] 86.9 3
-    vwire metal3 [expr {$s*62.0}] 86.9 $yOUT
-    stack [expr {$s*62.0}] $yOUT 3 4
-    rect metal5 [expr {$s*73.0}] 86.4 [expr {$s*76.7}] 87.4
-    stack [expr {$s*76.2}] 86.9 3 5
-    vwire metal3 [expr {$s*76.2}] 86.9 $ySENSE
-    stack [expr {$s*76.2}] $ySENSE 3 4
+    # output sense cap above it
+    # Its top plate lands on the Miller cap's bottom plate (the output), and SENSE
+    # drops along that plate's edge, to keep both away from the CMB plate.
+    mim XCS$half 8 8 [expr {$s*68.1}] 97.8
+    rect metal6 [expr {$s*49.1}] 96.8 [expr {$s*65.0}] 98.8
+    topstack [expr {$s*50.0}] 97.8 5
+    rect metal5 [expr {$s*49.5}] 94.5 [expr {$s*50.5}] 98.3
+    rect metal5 [expr {$s*57.3}] 97.3 [expr {$s*64.0}] 98.3
+    stack [expr {$s*57.5}] 97.8 3 5
+    vwire metal3 [expr {$s*57.5}] 97.8 $ySENSE
+    stack [expr {$s*57.5}] $ySENSE 3 4
 }
 
 # cascode bias divider and its cap, above the core
@@ -742,7 +743,7 @@ stack $xGround $yh 1 2
 hwire metal2 $yh $xGround $xVSS
 stack $xVSS $yh 2 3
 vwire metal3 $xVSS $yT2 $yh
-mim XCBC 18.3 36.0 132.9
+mim XCBC 18.3 18.3 36.0 132.9
 rect metal6 27.0 120.1 29.0 124.5
 topstack 28.0 121.0 4
 vwire metal4 28.0 121.0 $yh
