@@ -28,10 +28,10 @@ XDUT vdda 0 vddd 0 inp inn clk pd ibias dout ishwake
 Xload qload qload_n clk dout vbench vbench 0 sg13g2_dfrbp_1
 
 * Every whole-modulator deck runs its transient with a 0.5 ns maximum step.
-* With 1 ns, runs stopped with a time step too small about 1 ns after a rising
-* clock edge: a step of 70 to 120 ps passed over the comparator's decision and
-* the retiming flop's master latch flipping, and Newton never recovered. The
-* named node varied (the bench clock buffer, the bench reference). vntol and
-* abstol are loosened because at the tiny steps after such a cut the default
-* 1 uV and 1 pA could not be met on strongly driven nodes.
-.options method=gear abstol=1e-10 vntol=1e-5
+* Runs stopped with a time step too small about 1 ns after a rising clock edge,
+* while the comparator decided and a retiming flop's master latch flipped.
+* Newton failed at every step size down to 1e-21 s there, and the named node
+* varied (the bench reference, the IBIAS pin, the input). The kit cells now carry
+* their layout's capacitance, and vntol and abstol are loosened to 100 uV and
+* 1 nA, still below what reltol allows on any node or branch that carries signal.
+.options method=gear abstol=1e-9 vntol=1e-4

@@ -330,27 +330,25 @@ dac_isi start state
 Benches
 -------
 
-Wake-up runs stopped with a time step too small
-   The wake bench stopped at ss_m40, ss_125 and ff_m40, at a different time
-   in each run and on a different node (the bench reference, the IBIAS pin,
-   once the input). Every stop fell about 1 ns after a rising clock edge,
-   where the StrongARM evaluates. A decoupling capacitor on the bench
-   reference, a follower loop in place of its current-controlled source, the
-   trapezoidal method and rshunt each moved the stop but did not remove it.
-   reltol of 1e-4 ran through at 2.9 s a clock. The likely cause is the comparator's
-   internal nodes (tail, latch and stack nodes), which had no capacitance but
-   their junctions. With wire estimates of 0.5 to 2 fF on those nodes,
-   ss_m40, ss_125 and ff_m40 ran through at the default reltol, but one of
-   twenty offset samples at tt still stopped, 0.6 ns into an evaluation.
-   With 2 to 5 fF, which is closer to what the drawn comparator will carry,
-   that sample ran through as well, and the comparator then decides 1 mV in
-   1.95 ns at ss_m40 (slicer) instead of 1.4 ns. gmin of 1e-10 did not help. The next
-   sign-off run still stopped twice in 27 whole-modulator runs (wake at ss_125 and one offset
-   sample), on a bench clock buffer node and on the bench reference. itl4 of
-   100 let the first through but not the second, and reltol of 1e-4 let both
-   through. The whole-modulator benches now run at reltol 1e-4 with itl4 of
-   100, at 2.4 to 2.7 CPU seconds a clock instead of 1.2 to 1.5, and the
-   sign-off run that followed had no stop in its 27 runs.
+Whole-modulator runs stopped with a time step too small
+   Wake, typ and offset runs stopped now and then about 1 ns after a rising
+   clock edge, each time on a different node (the bench reference, the IBIAS
+   pin, the input). Wire estimates on the comparator's inner nodes and later
+   a 0.5 ns maximum step each cleared the runs that had stopped, and each
+   time a later sign-off run stopped elsewhere. reltol of 1e-4 ran through,
+   at twice the CPU time. The run with a 0.5 ns step stopped in 6 of its 27 runs (3 of 20
+   offset samples, 2 of 5 wake corners, typ). Saving every node up to a stop
+   showed what happens there. The comparator's output falls, a retiming
+   flop's master latch flips, and one inner stack node of the other flop
+   (between two PMOS that are both off) is kicked 0.2 V above VDDD. Newton
+   then failed at every step size down to 1e-21 s. The same three offset
+   samples ran through with 1 fF on each inner node of the kit flop, with
+   the capacitance of the kit flop's own layout, or with vntol and abstol
+   loosened to 100 uV and 1 nA. Loosened tolerances alone also took the typ
+   and ss_m40 wake runs past their stops. A different matrix solver (KLU)
+   stopped at the same instant. Every kit cell now carries its layout's
+   capacitance, and the harness runs with the loosened tolerances, which are
+   still below what reltol allows on any node that carries signal.
 
 Power-down current of 142 uA
    A pd run that started in power-down from its operating point drew 141 uA
@@ -363,8 +361,25 @@ Power-down current of 142 uA
 
 Whole-modulator CPU time
    With reltol at 1e-4 and a 0.1 ns maximum step, 16 clocks at tt took 81 CPU
-   seconds, 5 s a clock. The default reltol of 1e-3 with a 1 ns maximum step
-   took 20 s for the same 16 clocks, and the typ bench then ran at 1.14 s a
-   clock. The clock and PD edges stay breakpoints of their sources. The
-   default reltol was later given up for robustness (see above), so the
-   1 ns maximum step is what remains of this saving.
+   seconds, 5 s a clock. The default reltol with a 1 ns maximum step took
+   1.1 s a clock, but stopped as above. With reltol 1e-4 the sign-off run
+   took 18,400 CPU seconds. The PSP devices dominate the cost, about 10 us
+   each per Newton iteration, and a clock takes about 130 time points at
+   3.5 iterations each. Extracted OTA1 came with 146 resistor bars, 146 nodes
+   that only capacitors reach and 1,345 capacitors, and cost about 40 % more
+   than its schematic. layout/merge.py removes the capacitor-only nodes by
+   the star-mesh transform, which is exact, and joins the bars into segments
+   of up to five, which loses 140 Ohm of head resistance a joint (0.3 %).
+   OTA1's phase margins move by at most 0.5 deg against the unreduced
+   netlist (ota1_loop at ff_m40, ss_m40 and ss_bcs_m40), and 64 clocks of typ took 16 % less time. KLU gave 8 % and was
+   not kept, as it changed nothing about the stops.
+
+Offset from a short window
+   A sinc3 window needs 128 clocks to resolve 0.1 mV. The offset bench now
+   starts from reset and reads a 24-clock window after 4 clocks of settling.
+   The mean bit is corrected by the first integrator's change over the
+   window, C1 Rin dV1 over N T, and by the Rg path, with the window ending on
+   the bit it started with, so the loop's delay drops out. Of the windows
+   that qualify the most balanced one is taken, where the DAC's full-scale
+   error cancels. On an ideal continuous-time loop in the tests it resolves
+   0.1 mV.

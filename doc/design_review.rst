@@ -35,12 +35,10 @@ First review
      - C2 = 8 pF with Rz = 2.52 kOhm, a lead capacitor Cf across Rz, and OTA2
        compensated against that real feedback network.
      - ota2_loop at every corner in the sign-off run, with the real DAC2,
-       the reset switches and the wire estimate on VG2. ota2_step, run by hand
-       with signoff sim and not part of the sign-off run, prints OTA2's output
-       at T/4 after a DAC2 step, less the ideal ramp, as a fraction of I2 Rz:
-       0.69 at tt, 0.76 at ss_m40, 0.65 at ss_125 and 0.61 at ff_125 on the
-       schematic, against the plan's 0.98 to 1.02. That aim is not met and is
-       in the design notes.
+       the reset switches and the wire estimate on VG2. ota2_step runs in the
+       sign-off run too, and the project rows ota2_direct_step and ota2_ramp
+       hold the direct step and the ramp within 5 % of the plan at every corner
+       (see L1 below).
    * - R3
      - The first integrator swung 0.53 V differential at -6 dBFS with
        C1 = 7 pF, past the +/-0.4 V it was sized for.
@@ -59,12 +57,10 @@ First review
      - medium
      - DAC1 sources mirror from their own reference branches of twice I1, with
        long steering switches for headroom.
-     - dac_noise, run by hand with signoff sim, runs .noise of DAC1 with the
-       bias block and the bench reference. It gives 220 nV/rtHz at ss_125 and
-       224 nV/rtHz at ss_m40 input-referred over 1 kHz to 250 kHz, against
-       the 45 nV/rtHz budget. The DAC alone gives 36 and 31 nV/rtHz. The
-       budget is not met, the reference and bias chain dominate, and the
-       design notes say what is open.
+     - dac_noise runs .noise of DAC1 with the bias block and the bench
+       reference in the sign-off run. The project rows dac1_noise and
+       input_noise hold its in-band estimate at ss_125 to the plan's 45 and
+       55 nV/rtHz (see L2 below).
    * - R6
      - A whole-modulator run at 1 to 2 CPU seconds per clock could overrun
        CI on two cores.
@@ -72,7 +68,8 @@ First review
      - Only the wake bench simulates power-down. Each whole-modulator run
        measures its CPU seconds per clock and the bench minutes follow.
      - Every whole-modulator bench prints cpu_s_per_clock. The README gives
-       the CI time on 8 cores and the estimate for 2.
+       the measured CI time on 8 cores, the CPU seconds of the sign-off run and
+       the estimate for 2 cores (see L6 below).
 
 Second review
 -------------
@@ -96,8 +93,11 @@ A second reading of the plan found two more cases.
      - The drawn OTA1 gets its own configuration of kind analog, with zero
        DRC errors and an LVS match, and its extracted netlist replaces the
        schematic in every row that names the extracted OTA1.
-     - Not built yet. OTA1 is not drawn, and the configuration is listed in
-       signoff/pending.
+     - signoff/ota1.toml, of kind analog, holds the drawn OTA1 to zero DRC
+       errors, an LVS match and its phase margin alone at five corners. A
+       planted missing via (tests/faults/ota1_layout_missing_via.patch) fails
+       its LVS. Every bench that holds OTA1 runs on its extracted netlist,
+       as the wake, ota1_loop and ota1_gain rows require.
    * - S2
      - The test counter has no link to PD. With TEST raised while powered
        down and PD released 100 us later, 3,200 of the 4,096 counted clocks
@@ -109,3 +109,115 @@ A second reading of the plan found two more cases.
        passed since PD fell. The logic bench must run that sequence.
      - Not built yet. The test-mode logic and its bench are listed in
        signoff/pending with this rule.
+
+Review of the first whole modulator
+-----------------------------------
+
+The first whole modulator on transistors was read as at a design review, with
+ota2_step, dac_noise and the operating points of every block rerun and an
+ideal continuous-time loop in Python beside it. Eight findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ota2_step took its zero where D crosses mid-supply, when the switch
+       gate charge had already moved OTA2's output 10.7 to 14.6 mV. The direct
+       share read 0.69 (tt) and 0.61 (ff_125) instead of 0.89 and 0.86, and
+       the model would have taken a direct path 23 to 29 % low.
+     - high
+     - The bench references the step to the level before the edge and reads
+       at T/2, the comparator's decision. OTA2 gained 2.6 kOhm nulling
+       resistors and a smaller Cc, Rz became rppd with an rsil trim, and C2
+       is 7.9 pF.
+     - ota2_step in the sign-off run prints direct_ratio and ramp_ratio
+       against I2 Rz and I2/C2 of the plan. The project rows ota2_direct_step
+       and ota2_ramp hold both within 5 % at every corner: {L1_DIRECT} and
+       {L1_RAMP}.
+   * - L2
+     - DAC1's reference chain gave 220 nV/rtHz at ss_125 with the bit held,
+       143 nV/rtHz at 1 MHz. Folded by the bit, about 100 nV/rtHz stayed in
+       band, which left no margin on the 68 dB SNDR row.
+     - high
+     - Cascoded, degenerated mirrors in the bias block and the DAC, and a
+       1.5 MHz RC on each DAC mirror gate, bypassed for 0.25 us after PD
+       falls. The bench reference is a fixed voltage over rppd copied into a
+       degenerated, cascoded PMOS mirror, 1.1 pA/rtHz into IBIAS.
+     - dac_noise prints the density at 100 kHz, 1 MHz and 16 MHz and the
+       in-band estimate. The project rows dac1_noise (at most 45 nV/rtHz)
+       and input_noise (at most 55 nV/rtHz) hold it at ss_125: {L2_NOISE}.
+   * - L3
+     - The DAC reference lines ran 5 to 14 % high (full scale about
+       1.1 Vpp), DAC2 12 to 26 %, so I2/I1 was 0.19 against 0.171. OTA2's
+       tail carried 71 uA, not 50 uA.
+     - high
+     - Every mirror in the bias block and the DAC is a self-biased cascode,
+       so each main drain sits at its reference's voltage. OTA2's sources are
+       matched three-device stacks.
+     - dac_scale prints full scale (4 I1 Rin, Rin at the corner) and I2/I1.
+       The project rows full_scale (within 2 %) and dac_ratio (within 3 %)
+       hold them at every corner: {L3_SCALE}.
+   * - L4
+     - The wake row passed, but nothing showed its margin. OTA1's load gates
+       settle through 1 MOhm onto about 3 pF after release, an estimated 1.3
+       to 1.8 us against the plan's 0.5 us, and extraction adds capacitance.
+     - medium
+     - The wake bench also prints density_step_1us, the step between the two
+       windows that start 1 us after release, from the same run. It is small
+       at every corner, so the load-gate node was left as it is.
+     - wake at every corner on the extracted OTA1 prints density_step_1us:
+       {L4_STEP}.
+   * - L5
+     - The plan's transistor run of overload and recovery was missing.
+     - medium
+     - make overload runs the whole modulator at ff_m40 (k = 0.80) with
+       1.2 FS for 200 clocks, then +0.25 FS, and prints the clocks until the
+       64-clock density is back within 0.02 of 0.625 and both integrators'
+       peaks.
+     - make overload, outside the sign-off run. Its result is in the README:
+       {L5_RESULT}.
+   * - L6
+     - .ci/run took 41 minutes on 8 cores for 18,400 CPU seconds, at 2.4 to
+       2.7 CPU seconds a clock with reltol 1e-4, and about 155 minutes on 2
+       cores.
+     - high
+     - The stops that reltol 1e-4 had covered came from a retiming flop's
+       master latch flipping about 1 ns after a rising clock edge, with the
+       kit cells' SPICE netlists free of wiring capacitance. The kit cells now
+       carry their layout's capacitance, and the harness runs at the default
+       reltol with a 0.5 ns maximum step. layout/merge.py cuts OTA1's
+       extracted netlist from 146 resistor bars and 1,345 capacitors to 32
+       and 546. The offset bench reads 24 clocks, corrected by the first
+       integrator's state, in place of a 128-clock sinc3 window.
+     - Every whole-modulator bench prints cpu_s_per_clock, and the README
+       gives the sign-off run's CPU seconds and the CI time: {L6_TIME}.
+   * - L7
+     - typ and offset set only the four integrator outputs, so with the bit
+       at a rail C1 and C2 started charged.
+     - low
+     - typ, offset and overload start from the state that power-down leaves:
+       every integrating capacitor empty, and the retiming flops holding a
+       low bit.
+     - The initial conditions in benches/typ.sp, benches/offset.sp and
+       benches/overload.sp. The wake bench starts in power-down and needs
+       none.
+   * - L8
+     - In long runs the in-band second harmonic stood at -76 dBc (tt) and
+       -71 dBc (ss_125), and the floor 5 to 7 dB above the ideal loop's. In
+       an ideal loop a charge per DAC1 transition of about 2e-3 of I1 T that
+       depends on its direction gives that second harmonic.
+     - high
+     - dac_isi measured 2.1e-3 of I1 T. Twin retiming flops, one on Q and
+       one on QB, each with its own driver, make a rising bit's D and DB
+       edges the mirror image of a falling bit's.
+     - dac_isi prints the charge per rising and falling transition at every
+       corner, and the project row dac1_transition_symmetry holds the
+       difference under 3e-4 of I1 T: {L8_ISI}. The long run that would show
+       the second harmonic on transistors is make spectrum, which comes with
+       the model and is not built yet.

@@ -55,3 +55,57 @@ def test_garbled_or_empty_netlists_fail(tmp_path):
     empty.write_text("* nothing\n")
     assert merge.main(["merge", str(empty), str(tmp_path / "out.spice")]) == 1
     assert merge.main(["merge", str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+FLOATING = """.subckt cell A B
+X1 A B VSS VSS sg13_lv_nmos w=1u l=1u
+C1 A F 1e-15
+C2 F B 3e-15
+C3 A B 1e-16
+Rfloat0 F 0 1e15
+.ends cell
+""".splitlines(keepends=True)
+
+
+def capacitors(lines):
+    return {tuple(sorted(line.split()[1:3])): float(line.split()[3])
+            for line in lines if line.startswith("C")}
+
+
+def test_capacitor_only_node_becomes_its_series_value():
+    reduced = merge.reduce(FLOATING)
+    assert capacitors(reduced) == {("A", "B"): pytest.approx(0.75e-15 + 1e-16)}
+    assert not any(line.startswith("Rfloat") for line in reduced)
+
+
+def bars(count, length="10u"):
+    nodes = ["A"] + [f"n{index}" for index in range(1, count)] + ["B"]
+    lines = [".subckt cell A B\n"]
+    for index in range(count):
+        lines.append(f"X{index} {nodes[index]} {nodes[index + 1]} VSS rppd l={length} w=0.5u\n")
+    lines.append("C1 n1 VSS 2e-15\n")
+    lines.append(f"C2 n{count - 1} n1 1e-15\n")
+    lines.append(".ends cell\n")
+    return lines
+
+
+def test_bar_chain_joins_into_segments_of_summed_length():
+    reduced = merge.reduce(bars(4), segment=2)
+    resistors = [line.split() for line in reduced if " rppd " in line]
+    assert sorted((words[1], words[2]) for words in resistors) == [("A", "n2"), ("n2", "B")]
+    assert all("l=20u" in words for words in resistors)
+    # n1 is one bar from A and from n2: the tie goes to the joint nearer the start
+    assert capacitors(reduced) == {("A", "VSS"): pytest.approx(2e-15),
+                                   ("A", "n2"): pytest.approx(1e-15)}
+
+
+def test_chain_shorter_than_a_segment_is_one_resistor():
+    reduced = merge.reduce(bars(3, "7u"), segment=5)
+    resistors = [line.split() for line in reduced if " rppd " in line]
+    assert len(resistors) == 1 and resistors[0][1:3] == ["A", "B"] and "l=21u" in resistors[0]
+
+
+def test_float_node_with_a_device_fails():
+    lines = FLOATING[:1] + ["X2 F B VSS VSS sg13_lv_nmos w=1u l=1u\n"] + FLOATING[1:]
+    with pytest.raises(merge.NetlistError):
+        merge.reduce(lines)
