@@ -371,8 +371,9 @@ Whole-modulator CPU time
    the star-mesh transform, which is exact, and joins the bars into segments
    of up to five, which loses 140 Ohm of head resistance a joint (0.3 %).
    OTA1's phase margins move by at most 0.5 deg against the unreduced
-   netlist (ota1_loop at ff_m40, ss_m40 and ss_bcs_m40), and 64 clocks of typ took 16 % less time. KLU gave 8 % and was
-   not kept, as it changed nothing about the stops.
+   netlist (ota1_loop at ff_m40, ss_m40 and ss_bcs_m40), and 64 clocks of
+   typ took 16 % less time. KLU gave 8 % and was not kept, as it changed
+   nothing about the stops.
 
 Offset from a short window
    A sinc3 window needs 128 clocks to resolve 0.1 mV. The offset bench now
@@ -383,3 +384,106 @@ Offset from a short window
    that qualify the most balanced one is taken, where the DAC's full-scale
    error cancels. On an ideal continuous-time loop in the tests it resolves
    0.1 mV.
+
+Crossed corners
+---------------
+
+Beyond the five locked corners, each block's shortest bench ran once at the
+crossings that the supply, temperature and passive ranges allow (make crossed,
+benches/crossed.toml, outside CI). The bcs passives have low resistance and
+capacitance, so ss_bcs puts the slowest OTAs against the fastest loop filter,
+and ff_wcs the fastest OTAs against the slowest. Every row was met. The figures
+below are from make crossed at commit 935cc58, with OTA1 extracted. The kit
+cells were then still simulated without their layout capacitance, which
+touches only dac_isi and slicer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OTA1 PM / CM (deg)
+     - OTA1 gain (dB)
+     - OTA2 PM / CM (deg)
+     - direct / ramp
+     - full scale (Vpp), I2/I1
+     - DAC1 asymmetry
+     - decision 1 mV / 0.1 mV (ns)
+   * - ff_108_125
+     - 63.6 / 122.8
+     - 58.7
+     - 56.3 / 69.8
+     - 0.981 / 1.017
+     - 1.008, 0.1747
+     - 2.0e-05
+     - 0.86 / 0.96
+   * - ss_bcs_m40
+     - 59.3 / 126.5
+     - 66.6
+     - 61.4 / 66.4
+     - 1.011 / 1.008
+     - 1.004, 0.1736
+     - 4.5e-06
+     - 1.95 / 2.46
+   * - ss_bcs_125
+     - 63.4 / 118.2
+     - 58.7
+     - 56.1 / 66.8
+     - 0.987 / 1.005
+     - 0.994, 0.1749
+     - 3.2e-06
+     - 1.54 / 1.73
+   * - ff_wcs_m40
+     - 65.9 / 139.3
+     - 68.0
+     - 65.7 / 76.5
+     - 1.005 / 1.017
+     - 0.998, 0.1735
+     - 1.3e-05
+     - 0.52 / 0.59
+   * - ff_wcs_125
+     - 70.7 / 126.2
+     - 62.8
+     - 63.1 / 76.3
+     - 1.019 / 0.996
+     - 0.999, 0.1745
+     - 2.8e-05
+     - 0.60 / 0.67
+   * - sf_m40
+     - 63.3 / 130.4
+     - 66.5
+     - 64.4 / 71.9
+     - 1.015 / 1.011
+     - 0.997, 0.1735
+     - 1.4e-05
+     - 1.33 / 1.52
+   * - sf_125
+     - 67.2 / 120.8
+     - 60.2
+     - 59.7 / 72.3
+     - 1.007 / 1.004
+     - 0.994, 0.1744
+     - 1.9e-05
+     - 1.16 / 1.29
+   * - fs_m40
+     - 62.8 / 131.9
+     - 66.8
+     - 64.3 / 72.4
+     - 1.017 / 1.011
+     - 0.997, 0.1735
+     - 4.5e-06
+     - 1.21 / 1.44
+   * - fs_125
+     - 66.5 / 122.9
+     - 56.7
+     - 59.3 / 72.8
+     - 1.008 / 1.005
+     - 0.994, 0.1746
+     - 3.4e-06
+     - 1.10 / 1.24
+
+The narrowest margins are OTA1's gain at fs_125 (56.7 dB against 55 dB) and
+OTA1's phase margin at ss_bcs_m40 (59.3 deg against 55 deg). The first run of
+this survey found OTA1's common-mode loop unstable at ss_bcs_m40 (see First
+OTA layout), which the larger XCB mended. The sf and fs corners cover the
+comparator and the DAC with one device type slow and the other fast. The
+retiming made no error at any corner.
