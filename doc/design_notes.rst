@@ -348,7 +348,11 @@ Whole-modulator runs stopped with a time step too small
    and ss_m40 wake runs past their stops. A different matrix solver (KLU)
    stopped at the same instant. Every kit cell now carries its layout's
    capacitance, and the harness runs with the loosened tolerances, which are
-   still below what reltol allows on any node that carries signal.
+   still below what reltol allows on any node that carries signal. The CI run
+   at commit e5b02d5 had no stop in its 27 runs, but a wake run at ss_m40
+   with OTA1's schematic, by hand at bba9333, stopped at 13.78 us, 1.25 ns
+   after a rising edge, on the bench reference's line node. The stop is
+   rarer, not gone, and stays open.
 
 Power-down current of 142 uA
    A pd run that started in power-down from its operating point drew 141 uA

@@ -138,8 +138,9 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
        is 7.9 pF.
      - ota2_step in the sign-off run prints direct_ratio and ramp_ratio
        against I2 Rz and I2/C2 of the plan. The project rows ota2_direct_step
-       and ota2_ramp hold both within 5 % at every corner: {L1_DIRECT} and
-       {L1_RAMP}.
+       and ota2_ramp hold both within 5 % at every corner. In the CI run at
+       commit e5b02d5 the direct step was 0.963 (ff_125) to 1.036 (ss_125) of
+       the plan and the ramp 0.979 (ss_125) to 1.026 (ff_125).
    * - L2
      - DAC1's reference chain gave 220 nV/rtHz at ss_125 with the bit held,
        143 nV/rtHz at 1 MHz. Folded by the bit, about 100 nV/rtHz stayed in
@@ -151,7 +152,8 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
        degenerated, cascoded PMOS mirror, 1.1 pA/rtHz into IBIAS.
      - dac_noise prints the density at 100 kHz, 1 MHz and 16 MHz and the
        in-band estimate. The project rows dac1_noise (at most 45 nV/rtHz)
-       and input_noise (at most 55 nV/rtHz) hold it at ss_125: {L2_NOISE}.
+       and input_noise (at most 55 nV/rtHz) hold it at ss_125, where the CI
+       run at commit e5b02d5 gave 41.0 and 53.9 nV/rtHz.
    * - L3
      - The DAC reference lines ran 5 to 14 % high (full scale about
        1.1 Vpp), DAC2 12 to 26 %, so I2/I1 was 0.19 against 0.171. OTA2's
@@ -162,7 +164,8 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
        matched three-device stacks.
      - dac_scale prints full scale (4 I1 Rin, Rin at the corner) and I2/I1.
        The project rows full_scale (within 2 %) and dac_ratio (within 3 %)
-       hold them at every corner: {L3_SCALE}.
+       hold them at every corner. The CI run at commit e5b02d5 gave 0.982
+       (ss_125) to 1.017 Vpp (ff_m40) and 0.1734 to 0.1744.
    * - L4
      - The wake row passed, but nothing showed its margin. OTA1's load gates
        settle through 1 MOhm onto about 3 pF after release, an estimated 1.3
@@ -171,8 +174,9 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
      - The wake bench also prints density_step_1us, the step between the two
        windows that start 1 us after release, from the same run. It is small
        at every corner, so the load-gate node was left as it is.
-     - wake at every corner on the extracted OTA1 prints density_step_1us:
-       {L4_STEP}.
+     - wake at every corner on the extracted OTA1 prints density_step_1us.
+       In the CI run at commit e5b02d5 it was 0.0078 at tt and at most
+       0.0039 elsewhere, against 0.02 for the row at 2 us.
    * - L5
      - The plan's transistor run of overload and recovery was missing.
      - medium
@@ -180,8 +184,9 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
        1.2 FS for 200 clocks, then +0.25 FS, and prints the clocks until the
        64-clock density is back within 0.02 of 0.625 and both integrators'
        peaks.
-     - make overload, outside the sign-off run. Its result is in the README:
-       {L5_RESULT}.
+     - make overload, outside the sign-off run, and the README. At commit
+       bba9333 the density was back within 0.02 of 0.625 eight clocks after
+       the step, and the integrators peaked at 1.31 V differential each.
    * - L6
      - .ci/run took 41 minutes on 8 cores for 18,400 CPU seconds, at 2.4 to
        2.7 CPU seconds a clock with reltol 1e-4, and about 155 minutes on 2
@@ -191,12 +196,19 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
        master latch flipping about 1 ns after a rising clock edge, with the
        kit cells' SPICE netlists free of wiring capacitance. The kit cells now
        carry their layout's capacitance, and the harness runs at the default
-       reltol with a 0.5 ns maximum step. layout/merge.py cuts OTA1's
-       extracted netlist from 146 resistor bars and 1,345 capacitors to 32
-       and 546. The offset bench reads 24 clocks, corrected by the first
+       reltol with a 0.5 ns maximum step and vntol and abstol loosened to
+       100 uV and 1 nA. layout/merge.py cuts OTA1's extracted netlist from
+       146 resistor bars and 1,345 capacitors to 32 and 546. The offset bench reads 24 clocks, corrected by the first
        integrator's state, in place of a 128-clock sinc3 window.
      - Every whole-modulator bench prints cpu_s_per_clock, and the README
-       gives the sign-off run's CPU seconds and the CI time: {L6_TIME}.
+       gives the sign-off run's CPU seconds and the CI time. At commit
+       e5b02d5 make check took 23.1 minutes on 8 cores and 9,442 CPU
+       seconds, with no stop in its 27 whole-modulator runs, at 1.7 to 2.6
+       CPU seconds a clock, and 1.95 alone on a quiet machine. A wake run
+       on OTA1's schematic at ss_m40 still stopped, so the stop is rarer but
+       not removed. The aims of
+       1.3 CPU seconds a clock and 7,000 CPU seconds are missed and stand in
+       signoff/pending.
    * - L7
      - typ and offset set only the four integrator outputs, so with the bit
        at a rail C1 and C2 started charged.
@@ -218,6 +230,7 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
        edges the mirror image of a falling bit's.
      - dac_isi prints the charge per rising and falling transition at every
        corner, and the project row dac1_transition_symmetry holds the
-       difference under 3e-4 of I1 T: {L8_ISI}. The long run that would show
+       difference under 3e-4 of I1 T. The CI run at commit e5b02d5 gave
+       4.7e-6 (tt) to 2.3e-5 (ff_125). The long run that would show
        the second harmonic on transistors is make spectrum, which comes with
        the model and is not built yet.
