@@ -351,8 +351,12 @@ Whole-modulator runs stopped with a time step too small
    still below what reltol allows on any node that carries signal. The CI run
    at commit e5b02d5 had no stop in its 27 runs, but a wake run at ss_m40
    with OTA1's schematic, by hand at bba9333, stopped at 13.78 us, 1.25 ns
-   after a rising edge, on the bench reference's line node. The stop is
-   rarer, not gone, and stays open.
+   after a rising edge, on the bench reference's line node. There the flops
+   were quiet and the comparator was still regenerating, both StrongARM
+   outputs at mid-rail after a small input. cshunt of 0.1 fF on every node
+   cleared the three offset samples at the old settings, but moved this stop
+   to 9.66 us. A regenerating latch of any kind can thus set it off, and
+   each change only moves it. The stop is rarer, not gone, and stays open.
 
 Power-down current of 142 uA
    A pd run that started in power-down from its operating point drew 141 uA
