@@ -377,7 +377,8 @@ Whole-modulator CPU time
    that only capacitors reach and 1,345 capacitors, and cost about 40 % more
    than its schematic. layout/merge.py removes the capacitor-only nodes by
    the star-mesh transform, which is exact, and joins the bars into segments
-   of up to five, which loses 140 Ohm of head resistance a joint (0.3 %).
+   of up to five, which loses 140 Ohm of head resistance a joint (0.45 % of
+   XRB's 1 MOhm).
    OTA1's phase margins move by at most 0.5 deg against the unreduced
    netlist (ota1_loop at ff_m40, ss_m40 and ss_bcs_m40), and 64 clocks of
    typ took 16 % less time. KLU gave 8 % and was not kept, as it changed

@@ -9,13 +9,13 @@ kit scales each instance's mismatch by 1/sqrt(m). Merging into ng fingers
 instead loses about 2 % of gate capacitance in PSP.
 
 Two more steps cut the node and device count. A node that only capacitors
-reach (the poly of every resistor bar) is removed by the star-mesh transform,
-which is exact for capacitors. Straight rppd bars joined end to end by metal
+reach (Magic gives one for every resistor bar) is removed by the star-mesh
+transform, which is exact for capacitors. Straight rppd bars joined end to end by metal
 become segments of up to SEGMENT bars, each one rppd of the summed length,
 and the capacitors of a dropped joint move to the nearer segment end. A
 segment loses the head resistance of its inner joints, 140 Ohm a joint at
-w = 0.5 um (0.3 % of a bar), and one device of the summed length carries the
-same mismatch as the bars in series.
+w = 0.5 um (0.45 % of the 40-bar XRB), and one device of the summed length
+carries the same mismatch as the bars in series.
 """
 
 import re
