@@ -10,9 +10,9 @@ instead loses about 2 % of gate capacitance in PSP.
 
 Two more steps cut the node and device count. A node that only capacitors
 reach (Magic gives one for every resistor bar) is removed by the star-mesh
-transform, which is exact for capacitors. Straight rppd bars joined end to end by metal
-become segments of up to SEGMENT bars, each one rppd of the summed length,
-and the capacitors of a dropped joint move to the nearer segment end. A
+transform, which is exact for capacitors. Straight rppd bars joined end to end
+by metal become segments of up to SEGMENT bars, each one rppd of the summed
+length, and the capacitors of a dropped joint move to the nearer segment end. A
 segment loses the head resistance of its inner joints, 140 Ohm a joint at
 w = 0.5 um (0.45 % of the 40-bar XRB), and one device of the summed length
 carries the same mismatch as the bars in series.
@@ -119,6 +119,15 @@ def add_capacitor(table, first, second, farads):
     table[key] = table.get(key, 0.0) + farads
 
 
+def detach(table, node):
+    """Capacitors on node taken out of the table, summed by the node at their other end."""
+    neighbours = {}
+    for key in [key for key in table if node in key]:
+        other = key[1] if key[0] == node else key[0]
+        neighbours[other] = neighbours.get(other, 0.0) + table.pop(key)
+    return neighbours
+
+
 def split_body(lines):
     """Header lines, device lines, capacitor table and float-node names of one subcircuit."""
     head, devices, tail, floating = [], [], [], []
@@ -159,10 +168,7 @@ def eliminate_floating(devices, capacitors, floating):
     for node in floating:
         if node in used:
             raise NetlistError(f"float node {node} has a device on it")
-        neighbours = {}
-        for key in [key for key in capacitors if node in key]:
-            other = key[1] if key[0] == node else key[0]
-            neighbours[other] = neighbours.get(other, 0.0) + capacitors.pop(key)
+        neighbours = detach(capacitors, node)
         total = sum(neighbours.values())
         names = sorted(neighbours)
         for index, first in enumerate(names):
@@ -233,11 +239,8 @@ def join_bars(devices, capacitors, ports, segment=SEGMENT):
             if index in keep:
                 continue
             nearest = min(cuts, key=lambda cut: (abs(cut - index), cut))
-            for key in [key for key in capacitors if node in key]:
-                other = key[1] if key[0] == node else key[0]
-                farads = capacitors.pop(key)
-                add_capacitor(capacitors, keep[nearest],
-                              keep[nearest] if other == node else other, farads)
+            for other, farads in detach(capacitors, node).items():
+                add_capacitor(capacitors, keep[nearest], other, farads)
         for low, high in zip(cuts, cuts[1:]):
             first = bars[chain[low]]
             length = sum(bars[item][5] for item in chain[low:high])
