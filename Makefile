@@ -10,7 +10,7 @@ BLOCK_BENCHES := dac_scale dac_isi ota1_loop ota1_gain ota2_loop ota2_step slice
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout extract typ corners wake overload crossed test check pending
+.PHONY: setup layout extract typ corners wake overload crossed model spectrum test check pending
 
 setup: $(VENV)/.done
 
@@ -46,6 +46,14 @@ wake: setup extract
 # recovery from 1.2 FS at ff_m40, where the loop filter is fastest; not in CI
 overload: setup extract
 	signoff sim signoff/ishwake.toml overload --corner ff_m40
+
+# real-number model at one corner, with its parameters from that corner's block decks
+model: setup extract
+	signoff sim signoff/ishwake.toml model --corner $(CORNER)
+
+# transistors and model on one 2,048-clock record at tt and ss_125; not in CI
+spectrum: setup extract
+	signoff sim signoff/ishwake.toml spectrum spectrum_model --corner tt,ss_125 --out build/spectrum
 
 # each block's shortest bench at the crossed corners of benches/crossed.toml; not in CI.
 # Every pair runs, and the target fails at the end if any missed a row or stopped.

@@ -157,6 +157,14 @@ while k < n
   let k = k + 1
 end
 let rin_ota1_noise_nv = sqrt(area/(f[n-1] - f[0]))*1e9
+
+* spot densities at 10 kHz and at the top, for the model's white level and 1/f corner
+let rin_ota1_noise_10k_nv = sqrt(s[20])*1e9
+let rin_ota1_noise_top_nv = sqrt(s[n-1])*1e9
+let rin_ota1_noise_top_hz = f[n-1]
+echo "rin_ota1_noise_10k_nv = $&rin_ota1_noise_10k_nv"
+echo "rin_ota1_noise_top_nv = $&rin_ota1_noise_top_nv"
+echo "rin_ota1_noise_top_hz = $&rin_ota1_noise_top_hz"
 let total_noise_nv = sqrt(rin_ota1_noise_nv^2 + $estimate^2)
 echo "rin_ota1_noise_nv = $&rin_ota1_noise_nv"
 echo "total_noise_nv = $&total_noise_nv"

@@ -10,7 +10,8 @@ from .stream import MeasurementError
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["wake", "typ", "offset", "overload", "loop"])
+    parser.add_argument("bench", choices=["wake", "typ", "offset", "overload", "loop",
+                                          "spectrum"])
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="logic supply, for the threshold")
     parser.add_argument("--release", type=float, default=1e-6)
@@ -20,7 +21,10 @@ def main(argv=None):
     parser.add_argument("--clocks", type=int)
     parser.add_argument("--cycles-per-clock", type=float)
     parser.add_argument("--decimation", type=int, default=16)
+    parser.add_argument("--cycles", type=int, help="whole tone periods in the record")
+    parser.add_argument("--band-bins", type=int, default=16, help="last FFT bin in band")
     parser.add_argument("--settle", type=int, help="clocks before the offset window")
+    parser.add_argument("--longest", type=int, help="longest offset window, in clocks")
     parser.add_argument("--step", type=float, help="instant the overload ends")
     parser.add_argument("--rc", type=float, help="Rin C1 of the first integrator, in s")
     parser.add_argument("--rin-over-rg", type=float, help="Rin over the resonator resistor")
@@ -44,7 +48,11 @@ def main(argv=None):
         elif arguments.bench == "offset":
             figures = benches.offset_figures(stream, state, arguments.first_edge,
                                              arguments.settle, arguments.clocks, threshold,
-                                             arguments.rc, arguments.rin_over_rg)
+                                             arguments.rc, arguments.rin_over_rg,
+                                             arguments.longest)
+        elif arguments.bench == "spectrum":
+            figures = benches.spectrum_figures(stream, arguments.first_sample, arguments.clocks,
+                                               arguments.cycles, arguments.band_bins, threshold)
         elif arguments.bench == "overload":
             figures = benches.overload_figures(stream, state, arguments.step,
                                                arguments.first_edge, arguments.clocks,

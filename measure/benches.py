@@ -9,6 +9,7 @@ from .loop import phase_margin
 from .offset import corrected_input, window_length
 from .sinad import sinad_db
 from .sinc3 import sinc3_decimate, sinc3_mean
+from .spectrum import tone_spectrum
 from .stream import (MeasurementError, density_to_input, read_columns, sample_bits,
                      window_densities)
 
@@ -82,6 +83,12 @@ def typ_figures(stream_path, first_sample, clocks, cycles_per_clock, decimation,
             "ones_density": float(bits.mean())}
 
 
+def spectrum_figures(stream_path, first_sample, clocks, cycles, band_bins, threshold):
+    """Second harmonic and in-band floor of a long record with a coherent tone."""
+    bits = stream_bits(stream_path, first_sample, clocks, threshold)
+    return tone_spectrum(bits, cycles, band_bins)
+
+
 def waveform_at(time, value, instant):
     if not time[0] <= instant <= time[-1]:
         raise MeasurementError(f"{instant:.4g} s lies outside the waveform")
@@ -98,13 +105,13 @@ def waveform_mean(time, value, begin, end):
 
 
 def offset_figures(stream_path, state_path, first_edge, settle, clocks, threshold, rc,
-                   rin_over_rg):
+                   rin_over_rg, longest=None):
     """Input-referred offset at 0 V input, from a window of about clocks after settle.
 
     The state file holds V1 and V2, the two integrators' differential outputs (time and value
     for each, as wrdata writes them).
     """
-    longest = clocks + 16
+    longest = longest or clocks + 16
     bits = decided_bits(stream_path, first_edge, 0, settle + longest, threshold)
     length = window_length(bits, settle, clocks, longest)
     state = read_columns(state_path, 4)

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Ones density of the transistors and of the model at -0.5, 0 and +0.5 FS, at one corner."""
+import os
+import resource
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure.benches import decided_bits  # noqa: E402
+from measure.blocks import (BENCHES, DeckRun, block_parameters, compose, inline,  # noqa: E402
+                            loop_scale, write_parameters)
+from measure.modelrun import run_model  # noqa: E402
+from measure.stream import MeasurementError, ones_density  # noqa: E402
+
+LEVELS = {"minus_half": -0.5, "zero": 0.0, "plus_half": 0.5}
+SETTLE = 8
+CLOCKS = 512
+SIMULATED_CLOCKS = 523
+
+
+def transistor_deck(level, header, netlist):
+    lines = inline(os.path.join(BENCHES, "agree.sp"))
+    if lines.count(".param level=0") != 1:
+        raise MeasurementError("agree.sp no longer sets its input with '.param level=0'")
+    lines = [f".param level={level}" if line == ".param level=0" else line for line in lines]
+    return compose(lines[1:], lines[0], header, netlist)
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        threshold = float(os.environ.get("SIGNOFF_VDDD") or os.environ["SIGNOFF_VDD"]) / 2
+    except KeyError as missing:
+        print(f"agree: {missing} is not set", file=sys.stderr)
+        return 1
+    try:
+        # the three transistor runs go side by side, one thread each
+        runs = {}
+        for tag, level in LEVELS.items():
+            run_folder = os.path.join(folder, tag)
+            os.makedirs(run_folder, exist_ok=True)
+            runs[tag] = DeckRun(transistor_deck(level, header, netlist), run_folder, "run")
+
+        parameters = block_parameters(folder, header, netlist)
+        path = os.path.join(folder, "params.txt")
+        write_parameters(parameters, path, {"k": loop_scale(parameters)})
+
+        figures, worst = {}, 0.0
+        for tag, level in LEVELS.items():
+            # noise off, as the transistors' transient has none
+            bits, _ = run_model({**parameters, "noise_on": 0.0}, os.path.join(folder, "model"),
+                                dc_v=level / 2, clocks=CLOCKS, settle_clocks=SETTLE, tag=tag)
+            model = ones_density(bits)
+            runs[tag].finish()
+            stream = os.path.join(folder, tag, "stream.txt")
+            transistor = ones_density(decided_bits(stream, 0.0, SETTLE, CLOCKS, threshold))
+            figures[f"density_{tag}_transistor"] = transistor
+            figures[f"density_{tag}_model"] = model
+            worst = max(worst, abs(transistor - model))
+        figures["density_delta"] = worst
+        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        figures["cpu_s"] = seconds
+    except MeasurementError as error:
+        print(f"agree: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Datasheet curves from one sign-off run: python3 doc/plots.py build/signoff/ishwake"""
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure.benches import PERIOD, decided_bits  # noqa: E402
+from measure.stream import read_columns  # noqa: E402
+
+CORNERS = {"tt": 1.2, "ss_m40": 1.08, "ss_125": 1.08, "ff_m40": 1.32, "ff_125": 1.32}
+RELEASE = 0.5e-6
+OUT = os.path.dirname(os.path.abspath(__file__))
+
+
+def figure():
+    fig, axes = plt.subplots(figsize=(6.4, 3.6), dpi=80)
+    axes.grid(True, alpha=0.3)
+    return fig, axes
+
+
+def save(fig, name):
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, name))
+    plt.close(fig)
+
+
+def wake_density(run):
+    """Ones density in 64-clock windows against time after power-down is released."""
+    fig, axes = figure()
+    window, step = 64, 8
+    for corner, vdd in CORNERS.items():
+        stream = os.path.join(run, "spec", "wake", corner, "stream.txt")
+        first = int(np.ceil(RELEASE / PERIOD))
+        bits = decided_bits(stream, 0.0, first, 576, vdd / 2)
+        starts = np.arange(0, bits.size - window, step)
+        density = [bits[s:s + window].mean() for s in starts]
+        axes.plot((starts + window / 2) * PERIOD * 1e6, density, label=corner, lw=1)
+    axes.axhline(0.625, color="k", lw=0.8, ls="--", label="ideal 0.625")
+    axes.axvline(2.0, color="grey", lw=0.8, ls=":")
+    axes.set_xlabel("time after PD falls (us), window centre")
+    axes.set_ylabel("ones density, 64 clocks")
+    axes.set_ylim(0.45, 0.8)
+    axes.legend(fontsize=8, ncol=3)
+    save(fig, "wake_density.png")
+
+
+def ota1_loop(run):
+    """Extracted OTA1's differential loop gain in its integrator at every corner."""
+    fig, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=80, sharex=True)
+    for corner in CORNERS:
+        data = read_columns(os.path.join(run, "spec", "ota1_loop", corner, "loop_dm.txt"), 3)
+        loop = data[:, 1] + 1j * data[:, 2]
+        gain_axes.semilogx(data[:, 0], 20 * np.log10(np.abs(loop)), label=corner, lw=1)
+        phase_axes.semilogx(data[:, 0], np.degrees(np.unwrap(np.angle(loop))), lw=1)
+    gain_axes.axhline(0, color="k", lw=0.8)
+    phase_axes.axhline(-180, color="k", lw=0.8)
+    gain_axes.set_ylabel("loop gain (dB)")
+    phase_axes.set_ylabel("phase (deg)")
+    phase_axes.set_xlabel("frequency (Hz)")
+    gain_axes.set_xlim(1e3, 1e9)
+    gain_axes.set_ylim(-40, 100)
+    for axes in (gain_axes, phase_axes):
+        axes.grid(True, alpha=0.3)
+    gain_axes.legend(fontsize=8, ncol=5)
+    save(fig, "ota1_loop_gain.png")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    run = argv[1]
+    wake_density(run)
+    ota1_loop(run)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
