@@ -192,31 +192,32 @@ def run_model(parameters, folder, sine_dbfs=None, tone_bin=None, dc_v=0.0, clock
     return read_stream(stream_path, clocks), figures
 
 
-def band_spectrum(bits):
-    """Hann-windowed power spectrum of a stream as +/-1, in bins of 1/len(bits)."""
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or bits.size < 1024:
-        raise MeasurementError("a stream of at least 1024 bits is needed")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise MeasurementError("stream holds values other than 0 and 1")
-    window = np.hanning(bits.size)
-    return np.abs(np.fft.rfft((2.0 * bits - 1.0) * window)) ** 2
+def spectrum(samples):
+    """Hann-windowed power spectrum, in bins of 1/len(samples)."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 1024:
+        raise MeasurementError("at least 1024 samples are needed")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("samples that are not finite")
+    return np.abs(np.fft.rfft(samples * np.hanning(samples.size))) ** 2
 
 
 def sndr_db(bits, tone_bin, band_bins):
-    """SNDR of a stream with a tone on an FFT bin, over bins 1 to band_bins.
+    """SNDR of a stream of 0 and 1 with a tone on an FFT bin."""
+    bits = np.asarray(bits)
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("stream holds values other than 0 and 1")
+    return sndr_of_spectrum(spectrum(2.0 * bits - 1.0), tone_bin, band_bins)
+
+
+def sndr_of_spectrum(power, tone_bin, band_bins):
+    """SNDR of a tone on bin tone_bin over bins DC_BINS to band_bins.
 
     The tone is its bin and TONE_HALF_WIDTH bins each side. Bins below DC_BINS
     hold the window's spread of the offset and are left out. Everything else in
     band, harmonics included, is noise and distortion.
     """
-    return sndr_of_spectrum(band_spectrum(bits), tone_bin, band_bins)
-
-
-def sndr_of_spectrum(power, tone_bin, band_bins):
     power = np.asarray(power, dtype=float)
-    if not np.all(np.isfinite(power)):
-        raise MeasurementError("spectrum is not finite")
     if not DC_BINS + TONE_HALF_WIDTH <= tone_bin <= band_bins - TONE_HALF_WIDTH:
         raise MeasurementError(f"tone bin {tone_bin} is not inside the band")
     if band_bins >= power.size:

@@ -93,6 +93,7 @@ module ishwake_model (
   logic spare_valid = 1'b0;
   real spare_gauss = 0.0;
   real input_white_sigma, dac_white_sigma, dac_pole, dac_pole_gain, dac_color;
+  real dac_noise_a = 0.0;
   real flicker_pole [FlickerSources];
   real flicker_gain [FlickerSources];
   real flicker_state [FlickerSources];
@@ -154,12 +155,17 @@ module ishwake_model (
     return ($exp(lambda * h) - 1.0) / lambda;
   endfunction
 
-  // xorshift64 and Box-Muller
+  // splitmix64 and Box-Muller
+  // A plain xorshift64 was tried first, and its lag correlations put about
+  // 0.5 dB too much 1/f noise into the band.
   function automatic real uniform();
-    random_state = random_state ^ (random_state << 13);
-    random_state = random_state ^ (random_state >> 7);
-    random_state = random_state ^ (random_state << 17);
-    return (real'(random_state >> 11) + 0.5) / 9007199254740992.0;
+    longint unsigned mixed;
+    random_state = random_state + 64'h9E3779B97F4A7C15;
+    mixed = random_state;
+    mixed = (mixed ^ (mixed >> 30)) * 64'hBF58476D1CE4E5B9;
+    mixed = (mixed ^ (mixed >> 27)) * 64'h94D049BB133111EB;
+    mixed = mixed ^ (mixed >> 31);
+    return (real'(mixed >> 11) + 0.5) / 9007199254740992.0;
   endfunction
 
   function automatic real gauss();
@@ -303,8 +309,7 @@ module ishwake_model (
     // Input noise, Rin and OTA1. White part per clock, 1/f part as a bank of
     // one-pole sequences two per decade from 10 Hz, each with a DC density of
     // c/f_k, whose sum approaches corner * white^2 / f.
-    random_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
-    for (int k = 0; k < 8; k++) void'(uniform());
+    random_state = longint'(seed);
     input_white_sigma = noise_white_v / $sqrt(2.0 * t_clk_s);
     spacing = $sqrt(10.0);
     corner_weight = 2.0 * noise_white_v * noise_white_v * noise_corner_hz * $ln(spacing) / Pi;
@@ -320,7 +325,9 @@ module ishwake_model (
     // sequence at the clock rate, w + p (1 - a)^2 / |1 - a e^-jwT|^2, through
     // all three points. The pole a comes from the ratio of the two drops. A
     // density that rises with frequency cannot be fitted that way, so the lower
-    // points are raised to it, which never understates the noise.
+    // points are raised to it, which never understates the noise. A drop above
+    // 1 MHz steeper than one pole allows stops the pole at 0.01, and the fit
+    // then passes through the end points only.
     d16m = dac1_noise_16m_a * dac1_noise_16m_a;
     d1m = dac1_noise_1m_a * dac1_noise_1m_a;
     d100k = dac1_noise_100k_a * dac1_noise_100k_a;
@@ -329,7 +336,7 @@ module ishwake_model (
     dac_pole = 0.0;
     dac_color = 0.0;
     if (d100k > d16m) begin
-      low = 0.0;
+      low = 0.01;
       high = 1.0 - 1.0e-9;
       for (int k = 0; k < 200; k++) begin
         pole = (low + high) / 2.0;
@@ -355,7 +362,7 @@ module ishwake_model (
   end
 
   always @(posedge clk) begin
-    real input_noise_v, dac_noise_a, bit_sign, old_sign, charge, dac1_a, dac2_a;
+    real input_noise_v, old_noise_a, bit_sign, old_sign, charge, dac1_a, dac2_a;
     real drive1, force_cap, force_out, next_cap, next_int1, int1_mid;
 
     if (pd) begin
@@ -374,9 +381,11 @@ module ishwake_model (
         if (period_s < 0.999 * t_clk_s || period_s > 1.001 * t_clk_s)
           $fatal(1, "ishwake_model: clock period %g s, t_clk_s is %g s", period_s, t_clk_s);
 
-        // noise for this clock
+        // Noise for this clock. DAC1's sample is held from one DAC edge to the
+        // next, so that the bit multiplies each sample whole. Held over the
+        // clock instead, it would cancel in every clock where the bit flips.
         input_noise_v = 0.0;
-        dac_noise_a = 0.0;
+        old_noise_a = dac_noise_a;
         if (noise_on != 0) begin
           input_noise_v = input_white_sigma * gauss();
           for (int k = 0; k < FlickerSources; k++) begin
@@ -396,13 +405,13 @@ module ishwake_model (
           if (k < switch_step) begin
             dac1_a = old_bit ? i1_one_a : -i1_zero_a;
             dac2_a = old_bit ? i2_one_a : -i2_zero_a;
-            dac1_a = dac1_a + old_sign * dac_noise_a / 2.0;
+            dac1_a = dac1_a + old_sign * old_noise_a / 2.0;
           end else if (k > switch_step) begin
             dac1_a = bit_now ? i1_one_a : -i1_zero_a;
             dac2_a = bit_now ? i2_one_a : -i2_zero_a;
             dac1_a = dac1_a + bit_sign * dac_noise_a / 2.0;
           end else begin
-            dac1_a = switch_fraction * ((old_bit ? i1_one_a : -i1_zero_a) + old_sign * dac_noise_a / 2.0)
+            dac1_a = switch_fraction * ((old_bit ? i1_one_a : -i1_zero_a) + old_sign * old_noise_a / 2.0)
                 + (1.0 - switch_fraction) * ((bit_now ? i1_one_a : -i1_zero_a) + bit_sign * dac_noise_a / 2.0);
             dac2_a = switch_fraction * (old_bit ? i2_one_a : -i2_zero_a)
                 + (1.0 - switch_fraction) * (bit_now ? i2_one_a : -i2_zero_a);
