@@ -6,10 +6,6 @@
 // an active-RC integrator around a single-pole OTA. The comparator then decides
 // on the second integrator's output, and the bit is retimed on the falling edge
 // to drive both DACs and dout.
-//
-// Every parameter is a real plusarg (+name=value) read at time 0. The defaults
-// are the plan's values at tt. Noise is an estimate from .noise, made from the
-// model's own generators so that every simulator gives the same sequence.
 
 module ishwake_model (
     input logic clk,
@@ -54,7 +50,8 @@ module ishwake_model (
   real ramp_share = 1.0;
   real comp_offset_v = 0.0;
 
-  // noise
+  // Noise is an estimate from .noise, which sees the circuit static. We draw
+  // it from the model's own generator, so every simulator gives the same run.
   real noise_white_v = 23.0e-9;
   real noise_corner_hz = 0.0;
   real dac1_noise_100k_a = 4.5e-12;
@@ -76,7 +73,8 @@ module ishwake_model (
   // sub-step propagators, x(h) = phi x(0) + gamma f
   real phi1_11, phi1_12, phi1_21, phi1_22, gamma1_11, gamma1_21;
   real phi2_11, phi2_12, phi2_21, phi2_22, gamma2_11, gamma2_12, gamma2_21, gamma2_22;
-  real step_s, switch_fraction, ota1_gain, ota2_gain, ota2_tau, rz_split;
+  real step_s, switch_fraction, ota1_gain, ota2_gain, ota2_tau, rz_split, alpha;
+  real leak1_rate, leak2_rate;
   real dac2_direct_gain, dac2_ramp_gain;
   int switch_step;
 
@@ -156,8 +154,8 @@ module ishwake_model (
   endfunction
 
   // splitmix64 and Box-Muller
-  // A plain xorshift64 was tried first, and its lag correlations put about
-  // 0.5 dB too much 1/f noise into the band.
+  // A plain xorshift64 has lag correlations that put about 0.5 dB too much 1/f
+  // noise in band, so we use the mixed generator.
   function automatic real uniform();
     longint unsigned mixed;
     random_state = random_state + 64'h9E3779B97F4A7C15;
@@ -213,6 +211,18 @@ module ishwake_model (
     step = step - slope * (Steps / 2) * step_s;
   endtask
 
+  // Capacitor voltage after a sub-step with the OTA output held at its rail.
+  // The virtual ground is then free, and the capacitor follows
+  // d(cap)/dt = drive - rate (cap - rail). Updating the capacitor as if the
+  // virtual ground still held would wind it up far past what the circuit
+  // does, and slow the recovery from overload.
+  function automatic real railed(input real cap, input real rail, input real drive,
+                                 input real rate);
+    real settled;
+    settled = rail + drive / rate;
+    return settled + (cap - settled) * $exp(-rate * step_s);
+  endfunction
+
   // Lorentzian weight (1 - a)^2 / |1 - a e^-jwT|^2 of a one-pole sequence
   function automatic real pole_shape(input real pole, input real frequency);
     real angle;
@@ -221,7 +231,7 @@ module ishwake_model (
   endfunction
 
   initial begin
-    real ota1_tau, conductance, alpha, m11, m12, m21, m22, unused_12, unused_22;
+    real ota1_tau, conductance, m11, m12, m21, m22, unused_12, unused_22;
     real step_d, slope_d, step_r, slope_r, det, target_step, target_slope;
     real d100k, d1m, d16m, low, high, pole, ratio, shape_100k, shape_1m, shape_16m;
     real corner_weight, spacing, frequency;
@@ -270,10 +280,12 @@ module ishwake_model (
     switch_fraction = (t_clk_s / 2.0 + dac_delay_s) / step_s - switch_step;
 
     // First integrator, states cap1_v and int1_v. The virtual ground is
-    // cap1_v - int1_v, and Rin and Rg both load it.
+    // cap1_v - int1_v, and Rin and Rg both load it. A negative rg_ohm stands
+    // for Rg's two ends swapped, which still loads the virtual ground by 1/|Rg|.
     ota1_gain = 10.0 ** (ota1_gain_db / 20.0);
     ota1_tau = ota1_gain / (2.0 * Pi * ota1_gbw_hz);
-    conductance = 1.0 / rin_ohm + 1.0 / rg_ohm;
+    conductance = 1.0 / rin_ohm + 1.0 / ((rg_ohm < 0.0) ? -rg_ohm : rg_ohm);
+    leak1_rate = conductance / c1_f;
     m11 = -conductance / c1_f;
     m12 = conductance / c1_f;
     m21 = ota1_gain / ota1_tau;
@@ -287,8 +299,9 @@ module ishwake_model (
     ota2_tau = ota2_gain / (2.0 * Pi * ota2_gbw_hz);
     alpha = r2_ohm / (r2_ohm + rz_ohm);
     rz_split = rz_ohm / (r2_ohm + rz_ohm);
-    m11 = -alpha / (r2_ohm * c2_f);
-    m12 = alpha / (r2_ohm * c2_f);
+    leak2_rate = alpha / (r2_ohm * c2_f);
+    m11 = -leak2_rate;
+    m12 = leak2_rate;
     m21 = ota2_gain * alpha / ota2_tau;
     m22 = -(ota2_gain * alpha + 1.0) / ota2_tau;
     propagators(m11, m12, m21, m22, step_s, phi2_11, phi2_12, phi2_21, phi2_22, gamma2_11,
@@ -425,8 +438,10 @@ module ishwake_model (
           drive1 = ((vin + input_noise_v) / rin_ohm - int2_v / rg_ohm - 2.0 * dac1_a) / c1_f;
           next_cap = phi1_11 * cap1_v + phi1_12 * int1_v + gamma1_11 * drive1;
           next_int1 = phi1_21 * cap1_v + phi1_22 * int1_v + gamma1_21 * drive1;
-          if (next_int1 > ota1_range_v) next_int1 = ota1_range_v;
-          if (next_int1 < -ota1_range_v) next_int1 = -ota1_range_v;
+          if (next_int1 > ota1_range_v || next_int1 < -ota1_range_v) begin
+            next_int1 = (next_int1 > 0.0) ? ota1_range_v : -ota1_range_v;
+            next_cap = railed(cap1_v, next_int1, drive1, leak1_rate);
+          end
           int1_mid = (int1_v + next_int1) / 2.0;
           cap1_v = next_cap;
           int1_v = next_int1;
@@ -438,8 +453,10 @@ module ishwake_model (
               / ota2_tau;
           next_cap = phi2_11 * cap2_v + phi2_12 * int2_v + gamma2_11 * force_cap + gamma2_12 * force_out;
           int2_v = phi2_21 * cap2_v + phi2_22 * int2_v + gamma2_21 * force_cap + gamma2_22 * force_out;
-          if (int2_v > ota2_range_v) int2_v = ota2_range_v;
-          if (int2_v < -ota2_range_v) int2_v = -ota2_range_v;
+          if (int2_v > ota2_range_v || int2_v < -ota2_range_v) begin
+            int2_v = (int2_v > 0.0) ? ota2_range_v : -ota2_range_v;
+            next_cap = railed(cap2_v, int2_v, force_cap, leak2_rate);
+          end
           cap2_v = next_cap;
 
           if (int1_v > int1_peak_v) int1_peak_v = int1_v;

@@ -286,3 +286,12 @@ def test_icarus_and_verilator_give_the_same_stream(tmp_path):
         f"+stream={stream}"]
     subprocess.run(["vvp", "-n", str(binary)] + arguments, check=True, capture_output=True)
     assert np.array_equal(modelrun.read_stream(stream, 2048), bits)
+
+
+def test_clipped_integrator_stops_at_its_range_and_the_loop_recovers():
+    clipped = {**IDEAL, "ota1_range_v": 0.3}
+    bits, figures = modelrun.run_model(clipped, MODEL_FOLDER, sine_dbfs=-6.0, tone_bin=101,
+                                       tag="clip")
+    assert figures["int1_peak_v"] == 0.3
+    assert figures["int2_peak_v"] < 1.0
+    assert 40.0 < modelrun.sndr_db(bits, 101, 512) < 70.0
