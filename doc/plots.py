@@ -11,6 +11,8 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.benches import PERIOD, decided_bits  # noqa: E402
+from measure.modelrun import (band_bins, read_parameters, run_model, sndr_db,  # noqa: E402
+                              spectrum)
 from measure.stream import read_columns  # noqa: E402
 
 CORNERS = {"tt": 1.2, "ss_m40": 1.08, "ss_125": 1.08, "ff_m40": 1.32, "ff_125": 1.32}
@@ -71,13 +73,62 @@ def ota1_loop(run):
     save(fig, "ota1_loop_gain.png")
 
 
+def corner_parameters(run, corner):
+    return read_parameters(os.path.join(run, "spec", "model", corner, "params.txt"))
+
+
+def model_spectrum(run, work):
+    """The model's output spectrum at ss_125, -6 dBFS, with that run's parameters."""
+    tone_bin = 101
+    bits, _ = run_model(corner_parameters(run, "ss_125"), os.path.join(work, "ss_125"),
+                        sine_dbfs=-6.0, tone_bin=tone_bin, tag="plot")
+    power = spectrum(2.0 * bits - 1.0)
+    # a full-scale sine under the Hann window reads 0 dBFS at its peak bin
+    reference = (bits.size / 4) ** 2
+    frequency = np.arange(power.size) / (bits.size * PERIOD)
+    fig, axes = figure()
+    axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / reference + 1e-30), lw=0.6)
+    axes.axvline(250e3, color="k", lw=0.8, ls="--")
+    band = band_bins(bits.size)
+    axes.set_title(f"ss_125, -6 dBFS at {tone_bin / (bits.size * PERIOD) / 1e3:.1f} kHz, "
+                   f"SNDR {sndr_db(bits, tone_bin, band):.1f} dB in 250 kHz", fontsize=9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dBFS per bin, Hann")
+    axes.set_xlim(1e3, 16e6)
+    axes.set_ylim(-160, 0)
+    save(fig, "model_spectrum_ss125.png")
+
+
+def sndr_against_level(run, work):
+    """The model's SNDR against input level at the two slow corners."""
+    tone_bin = 101
+    levels = [-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1.5, -1]
+    fig, axes = figure()
+    for corner in ("ss_m40", "ss_125"):
+        parameters = corner_parameters(run, corner)
+        values = []
+        for level in levels:
+            bits, _ = run_model(parameters, os.path.join(work, corner), sine_dbfs=level,
+                                tone_bin=tone_bin, tag=f"level{level}")
+            values.append(sndr_db(bits, tone_bin, band_bins(bits.size)))
+        axes.plot(levels, values, marker="o", ms=3, lw=1, label=corner)
+    axes.axhline(68, color="k", lw=0.8, ls="--", label="68 dB at -6 dBFS")
+    axes.set_xlabel("input level (dBFS)")
+    axes.set_ylabel("SNDR in 250 kHz (dB)")
+    axes.legend(fontsize=8)
+    save(fig, "sndr_against_level.png")
+
+
 def main(argv):
     if len(argv) != 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2
     run = argv[1]
+    work = os.path.join("build", "plots")
     wake_density(run)
     ota1_loop(run)
+    model_spectrum(run, work)
+    sndr_against_level(run, work)
     return 0
 
 

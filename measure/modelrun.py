@@ -98,7 +98,7 @@ def plusargs(parameters):
 
 def build(folder):
     """The driver's Verilator binary in folder, built once for the current sources."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     objects = folder / "verilator"
     binary = objects / f"V{TOP}"
     stamp = objects / "sources.sha256"
@@ -162,7 +162,7 @@ def run_model(parameters, folder, sine_dbfs=None, tone_bin=None, dc_v=0.0, clock
     A sine sits on FFT bin tone_bin of the clocks recorded after settle_clocks.
     Returns the bits as an array and the printed figures (peaks and full scale).
     """
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = build(folder)
     period = float(parameters.get("t_clk_s", CLOCK_S))
