@@ -54,6 +54,12 @@ crossed: setup extract
 	  signoff sim benches/crossed.toml $$bench --corner $$corner || missed=1; done; done; \
 	exit $$missed
 
+# test-mode benches and flow
+.PHONY: testmode
+testmode:
+	signoff sim signoff/ishwake.toml logic
+	signoff sim signoff/ishwake.toml flow
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
