@@ -35,13 +35,13 @@ def main():
     except KeyError as missing:
         print(f"agree: {missing} is not set", file=sys.stderr)
         return 1
+    runs = {}
     try:
         # the three transistor runs go side by side, one thread each
-        runs = {}
         for tag, level in LEVELS.items():
             run_folder = os.path.join(folder, tag)
             os.makedirs(run_folder, exist_ok=True)
-            runs[tag] = DeckRun(transistor_deck(level, header, netlist), run_folder, "run")
+            runs[tag] = DeckRun(transistor_deck(level, header, netlist), run_folder, tag)
 
         parameters = block_parameters(folder, header, netlist)
         path = os.path.join(folder, "params.txt")
@@ -63,6 +63,8 @@ def main():
         seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         figures["cpu_s"] = seconds
     except MeasurementError as error:
+        for run in runs.values():
+            run.stop()
         print(f"agree: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

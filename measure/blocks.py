@@ -82,6 +82,14 @@ class DeckRun:
         self.process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=self.out,
                                         stderr=self.err)
 
+    def stop(self):
+        """End the run if it is still going, as when another part of the bench failed."""
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.out.close()
+        self.err.close()
+
     def finish(self):
         """Wait for the run; return its log, or fail on any ngspice error."""
         self.process.wait()

@@ -294,17 +294,25 @@ def msa_from_sweep(levels, sndr, int1_peaks, int2_peaks, int1_range, int2_range)
     return stable
 
 
-def msa_dbfs(parameters, folder, levels=MSA_LEVELS_DBFS, tone_bin=MSA_TONE_BIN):
-    """Maximum stable amplitude in dBFS, as defined at MSA_LEVELS_DBFS."""
+def msa_sweep(parameters, folder, levels=MSA_LEVELS_DBFS, tone_bin=MSA_TONE_BIN):
+    """Maximum stable amplitude in dBFS, as defined at MSA_LEVELS_DBFS, and the
+    figures of each level's run."""
     sndr, int1_peaks, int2_peaks = [], [], []
-    figures = {}
+    runs = {}
     for level in levels:
         value, figures = tone_run(parameters, folder, level, tone_bin)
+        runs[float(level)] = figures
         sndr.append(value)
         int1_peaks.append(figures["int1_peak_v"])
         int2_peaks.append(figures["int2_peak_v"])
-    return msa_from_sweep(levels, sndr, int1_peaks, int2_peaks, figures["int1_range_v"],
-                          figures["int2_range_v"])
+    stable = msa_from_sweep(levels, sndr, int1_peaks, int2_peaks, figures["int1_range_v"],
+                            figures["int2_range_v"])
+    return stable, runs
+
+
+def msa_dbfs(parameters, folder, levels=MSA_LEVELS_DBFS, tone_bin=MSA_TONE_BIN):
+    """Maximum stable amplitude in dBFS, as defined at MSA_LEVELS_DBFS."""
+    return msa_sweep(parameters, folder, levels, tone_bin)[0]
 
 
 def children_cpu_s():
@@ -318,12 +326,21 @@ def measure(parameters, folder):
     build(folder)
     built = children_cpu_s()
     at_level = sndr_figures(parameters, folder)
-    figures = {"sndr_db": at_level["sndr_db"], "msa_dbfs": msa_dbfs(parameters, folder)}
+    stable, sweep = msa_sweep(parameters, folder)
+    figures = {"sndr_db": at_level["sndr_db"], "msa_dbfs": stable}
     if "k" in parameters:
         figures["k"] = parameters["k"]
     figures["full_scale_vpp"] = at_level["full_scale_vpp"]
     figures["int1_peak_v"] = at_level["int1_peak_v"]
     figures["int2_peak_v"] = at_level["int2_peak_v"]
+    # the integrators' swing near the largest input, against the OTAs' ranges
+    near_full_scale = sweep.get(-2.0)
+    if near_full_scale is None:
+        raise MeasurementError("the MSA sweep has no run at -2 dBFS")
+    figures["int1_peak_2dbfs_v"] = near_full_scale["int1_peak_v"]
+    figures["int2_peak_2dbfs_v"] = near_full_scale["int2_peak_v"]
+    figures["int1_range_v"] = near_full_scale["int1_range_v"]
+    figures["int2_range_v"] = near_full_scale["int2_range_v"]
     figures["build_cpu_s"] = built - start
     figures["run_cpu_s"] = children_cpu_s() - built
     for name, value in figures.items():
