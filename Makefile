@@ -10,7 +10,7 @@ BLOCK_BENCHES := dac_scale dac_isi ota1_loop ota1_gain ota2_loop ota2_step slice
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout extract typ corners wake overload crossed model spectrum test check pending
+.PHONY: setup layout extract typ corners wake overload crossed model spectrum testmode test check pending
 
 setup: $(VENV)/.done
 
@@ -62,18 +62,20 @@ crossed: setup extract
 	  signoff sim benches/crossed.toml $$bench --corner $$corner || missed=1; done; done; \
 	exit $$missed
 
-# test-mode benches and flow
-.PHONY: testmode
-testmode:
-	signoff sim signoff/ishwake.toml logic
-	signoff sim signoff/ishwake.toml flow
+# test-mode logic: its Icarus benches around the model, then the OpenROAD flow
+testmode: setup
+	signoff sim signoff/ishwake.toml logic flow
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration, then the open items
+# Three quarters of the cores, because the agree bench runs three transistor decks
+# under one job. With five to eight ngspice runs at once on this 8-core machine,
+# a Newton iteration of typ took 4.5 ms of CPU against 2.9 ms alone.
 check: extract test
-	set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
+	set -e; jobs=$$(( $$(nproc) - $$(nproc) / 4 )); \
+	for config in $(SIGNOFF_CONFIGS); do signoff run -j $$jobs $$config; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 pending:

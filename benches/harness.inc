@@ -27,12 +27,12 @@ XDUT vdda 0 vddd 0 inp inn clk pd ibias dout ishwake
 * DOUT load: a kit flop on the rising edge
 Xload qload qload_n clk dout vbench vbench 0 sg13g2_dfrbp_1
 
-* Every whole-modulator deck runs its transient with a 2 ns maximum step and
-* reltol at 2e-3, which cuts Newton iterations by a quarter against 0.5 ns and
-* 1e-3. Device evaluation takes nearly nine tenths of the CPU time, so the
-* count of iterations sets the cost. Runs stopped with a time step too small
-* about 1 ns after a rising clock edge, while the comparator decided and a
-* retiming flop's master latch flipped. The kit cells now carry their layout's
-* capacitance, and vntol and abstol are loosened to 100 uV and 1 nA, still
-* below what reltol allows on any node or branch that carries signal.
-.options method=gear abstol=1e-9 vntol=1e-4 reltol=2e-3
+* Every whole-modulator deck runs its transient with a 2 ns maximum step, which
+* cuts Newton iterations by a fifth against 0.5 ns. Device evaluation takes
+* nearly nine tenths of the CPU time, so the count of iterations sets the cost.
+* Runs stopped with a time step too small at rising clock edges, on nodes of
+* the bench reference's cascode bias, until its level shift became a bench
+* source. The kit cells carry their layout's capacitance, and vntol and abstol
+* are loosened to 100 uV and 1 nA, still below what reltol allows on any node
+* or branch that carries signal.
+.options method=gear abstol=1e-9 vntol=1e-4

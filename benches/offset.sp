@@ -1,4 +1,4 @@
-Ishwake input-referred offset: 0 V input, a few dozen clocks counted and corrected by the first integrator's state
+Ishwake input-referred offset: 0 V input, about twenty clocks counted and corrected by the first integrator's state
 .include ../circuits/ishwake.spice
 .include harness.inc
 
@@ -19,7 +19,7 @@ Vpd pd_src 0 0
 
 .control
 save v(qload) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
-tran 2n 1.1u 0 2n
+tran 2n 0.82u 0 2n
 rusage time
 wrdata stream.txt v(qload)
 let first = v(xdut.out1p) - v(xdut.out1n)

@@ -2,8 +2,8 @@ Ishwake long record: -6 dBFS tone of 5 cycles in 2048 clocks (78.125 kHz)
 .include ../circuits/ishwake.spice
 .include harness.inc
 
-* tighter than the sign-off runs, because the second harmonic sits near -76 dBc
-.options reltol=1e-3
+* a 1 ns step, half the sign-off runs' one, because the second harmonic sits
+* near -76 dBc
 
 Vinp inp_src 0 sin({vdd/2} 0.125 78.125k 1u)
 Vinn inn_src 0 sin({vdd/2} -0.125 78.125k 1u)
