@@ -10,7 +10,7 @@ BLOCK_BENCHES := dac_scale dac_isi ota1_loop ota1_gain ota2_loop ota2_step slice
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout extract typ corners wake overload crossed model spectrum testmode test check pending
+.PHONY: setup layout extract typ corners wake overload crossed model spectrum plots testmode test check pending
 
 setup: $(VENV)/.done
 
@@ -61,6 +61,11 @@ crossed: setup extract
 	missed=0; for corner in $(CROSSED); do for bench in $(BLOCK_BENCHES); do \
 	  signoff sim benches/crossed.toml $$bench --corner $$corner || missed=1; done; done; \
 	exit $$missed
+
+# datasheet curves from the last sign-off run, and the OTA1 layout plot
+plots: setup
+	$(PYTHON) doc/plots.py build/signoff/ishwake
+	klayout -zz -r layout/plot.py
 
 # test-mode logic: its Icarus benches around the model, then the OpenROAD flow
 testmode: setup

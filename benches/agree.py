@@ -18,12 +18,33 @@ CLOCKS = 512
 SIMULATED_CLOCKS = 523
 
 
-def transistor_deck(level, header, netlist):
+TRAN = "tran 2n 16.35u 0 2n"
+FINE_TRAN = "tran 1n 16.35u 0 1n"
+
+
+def transistor_deck(level, header, netlist, fine=False):
     lines = inline(os.path.join(BENCHES, "agree.sp"))
-    if lines.count(".param level=0") != 1:
-        raise MeasurementError("agree.sp no longer sets its input with '.param level=0'")
+    if lines.count(".param level=0") != 1 or lines.count(TRAN) != 1:
+        raise MeasurementError(f"agree.sp no longer holds '.param level=0' and '{TRAN}'")
     lines = [f".param level={level}" if line == ".param level=0" else line for line in lines]
+    if fine:
+        lines = [FINE_TRAN if line == TRAN else line for line in lines]
     return compose(lines[1:], lines[0], header, netlist)
+
+
+def finish(runs, tag, level, header, netlist):
+    """Wait for one transistor run; one that stopped on a time step too small runs
+    again at a 1 ns step. Returns the number of such reruns."""
+    try:
+        runs[tag].finish()
+        return 0
+    except MeasurementError:
+        if not runs[tag].stopped:
+            raise
+    runs[tag] = DeckRun(transistor_deck(level, header, netlist, fine=True),
+                        runs[tag].folder, f"{tag}_fine")
+    runs[tag].finish()
+    return 1
 
 
 def main():
@@ -47,19 +68,20 @@ def main():
         path = os.path.join(folder, "params.txt")
         write_parameters(parameters, path, {"k": loop_scale(parameters)})
 
-        figures, worst = {}, 0.0
+        figures, worst, reruns = {}, 0.0, 0
         for tag, level in LEVELS.items():
             # noise off, as the transistors' transient has none
             bits, _ = run_model({**parameters, "noise_on": 0.0}, os.path.join(folder, "model"),
                                 dc_v=level / 2, clocks=CLOCKS, settle_clocks=SETTLE, tag=tag)
             model = ones_density(bits)
-            runs[tag].finish()
+            reruns += finish(runs, tag, level, header, netlist)
             stream = os.path.join(folder, tag, "stream.txt")
             transistor = ones_density(decided_bits(stream, 0.0, SETTLE, CLOCKS, threshold))
             figures[f"density_{tag}_transistor"] = transistor
             figures[f"density_{tag}_model"] = model
             worst = max(worst, abs(transistor - model))
         figures["density_delta"] = worst
+        figures["fine_step_reruns"] = reruns
         seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         figures["cpu_s"] = seconds
     except MeasurementError as error:

@@ -1,6 +1,5 @@
 * Whole-modulator harness: supplies, reference, clock, input resistors, DUT and load flop.
 * The including deck drives nodes inp_src, inn_src and pd_src.
-.include reference.inc
 
 * supplies; the reference and the bench's kit cells have their own, so that
 * only the IP's current is counted on VDDA and VDDD
@@ -8,7 +7,16 @@ VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 VREF vref 0 {vdd}
 VBENCH vbench 0 {vddd}
-Xref vref ibias_src reference
+* IBIAS: the current of 0.45 V over the input resistor's geometry, divided by
+* five, from a behavioural source with 0.1 V of compliance to VREF, so that it
+* stops as a mirror would when the IP pulls the pin up in power-down. The
+* transistor reference of the block benches stopped these runs with a time
+* step too small on its own cascode nodes at clock edges, in one run in three
+* at a 2 ns step. A transient has no noise, and the block benches keep the
+* transistor reference for its noise and output resistance.
+Vfix fix 0 0.4502
+XRref fix 0 0 rppd w=2u l=69.4u b=0
+Bref vref ibias_src I = -0.2*i(Vfix)*tanh((v(vref) - v(ibias_src))/0.1)
 Vibias ibias_src ibias 0
 * IBIAS pin and wire
 Cibias ibias 0 0.2p
@@ -30,9 +38,7 @@ Xload qload qload_n clk dout vbench vbench 0 sg13g2_dfrbp_1
 * Every whole-modulator deck runs its transient with a 2 ns maximum step, which
 * cuts Newton iterations by a fifth against 0.5 ns. Device evaluation takes
 * nearly nine tenths of the CPU time, so the count of iterations sets the cost.
-* Runs stopped with a time step too small at rising clock edges, on nodes of
-* the bench reference's cascode bias, until its level shift became a bench
-* source. The kit cells carry their layout's capacitance, and vntol and abstol
+* The kit cells carry their layout's capacitance, and vntol and abstol
 * are loosened to 100 uV and 1 nA, still below what reltol allows on any node
 * or branch that carries signal.
 .options method=gear abstol=1e-9 vntol=1e-4

@@ -384,15 +384,73 @@ Whole-modulator CPU time
    typ took 16 % less time. KLU gave 8 % and was not kept, as it changed
    nothing about the stops.
 
+Stops on the bench reference's cascode bias
+   With a 2 ns maximum step, which cuts Newton iterations by a fifth (96
+   clocks of typ at tt: 39,406 iterations at 0.5 ns, 33,373 at 2 ns), the
+   agree runs stopped with a time step too small exactly at rising clock
+   edges, on the bench reference's line node, on o_d next to it, or on the
+   IBIAS pin. Every reference node was quiet at the stop. The cascode gates
+   hung 80 mV under the diode on a resistor that carried the copied current.
+   A 1 pF decoupling capacitor cleared one stop and a resistor eight times
+   longer another, but each left the other stops or moved them. A bench
+   source for the 80 mV shift cleared all four, and then a 2,048-clock
+   spectrum run at ss_125 stopped on the diode node itself at 12.7 us. The
+   whole-modulator benches now feed IBIAS from a behavioural copy of the
+   rppd reference current, with 0.1 V of compliance so that it stops as a
+   mirror does when the IP pulls the pin up in power-down (2.45 uA in pd at
+   ff_125, as before). The block and noise benches keep the transistor
+   reference, whose noise the DAC1 budget assumes. One long run with the
+   transistor reference also stopped on the clk node, at 40.4 us, so not
+   every stop came from the reference, and the agree bench reruns a stopped
+   run once at a 1 ns step and says so.
+
 Offset from a short window
    A sinc3 window needs 128 clocks to resolve 0.1 mV. The offset bench now
-   starts from reset and reads a 24-clock window after 4 clocks of settling.
+   starts from reset and reads a 16 to 20-clock window after 4 clocks of
+   settling (24 to 40 clocks before the CPU time of the model and agree
+   benches had to be found).
    The mean bit is corrected by the first integrator's change over the
    window, C1 Rin dV1 over N T, and by the Rg path, with the window ending on
    the bit it started with, so the loop's delay drops out. Of the windows
    that qualify the most balanced one is taken, where the DAC's full-scale
    error cancels. On an ideal continuous-time loop in the tests it resolves
    0.1 mV.
+
+Real-number model and test-mode logic
+-------------------------------------
+
+Direct path counted twice
+   The first model scaled DAC2's step through Rz by the direct share that
+   ota2_step measures and also ran it through its single-pole OTA2, so
+   OTA2's lag was taken twice. At the start of each run the model now steps
+   its own second integrator through the ota2_step sequence and solves for
+   the two DAC2 gains that give exactly the measured direct and ramp shares
+   at T/2.
+
+DAC1 noise 3.8 dB too quiet
+   DAC1's noise sample was first drawn once a clock and multiplied by the
+   bit, so it cancelled whenever the bit flipped inside that clock. Each
+   sample is now held from one DAC edge to the next. The first generator, a
+   plain xorshift64, gave about 0.5 dB too much 1/f noise in the bank of
+   one-pole sources and was replaced by splitmix64.
+
+OTA2's gain read low
+   The model's OTA2 gain first came from the OTA1 gain bench with OTA2 in
+   OTA1's place, loaded by R2 (46 dB at tt). OTA2's own DC load is Rg back
+   into the first virtual ground, and with Rg the gain reads 50 dB.
+
+Gain sweep lost to ngspice's notes
+   ngspice writes notes such as gmin stepping to stderr in the middle of an
+   echoed line, and one sweep point of the OTA2 range came out garbled. The
+   block decks now write stdout and stderr to separate files.
+
+pydsm would not build
+   The pydsm source package needs the CBLAS header, so CI installs Debian's
+   libopenblas-dev before the Python packages.
+
+Test-mode flow routing time
+   At 20 % utilisation the test-mode logic spent 328 CPU seconds in detailed
+   routing. At 40 % the whole flow takes about 200 CPU seconds.
 
 Crossed corners
 ---------------

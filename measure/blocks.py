@@ -70,6 +70,7 @@ class DeckRun:
 
     def __init__(self, text, folder, name):
         self.folder, self.name = folder, name
+        self.stopped = False
         deck = os.path.join(folder, f"{name}.sp")
         self.log = os.path.join(folder, f"{name}.log")
         self.notes = os.path.join(folder, f"{name}.err")
@@ -98,7 +99,9 @@ class DeckRun:
         with open(self.log, encoding="utf-8", errors="replace") as handle:
             output = handle.read()
         with open(self.notes, encoding="utf-8", errors="replace") as handle:
-            bad = ERRORS.search(output) or ERRORS.search(handle.read())
+            notes = handle.read()
+        bad = ERRORS.search(output) or ERRORS.search(notes)
+        self.stopped = bool(re.search(r"(?i)timestep too small", output + notes))
         if self.process.returncode != 0 or bad:
             reason = bad.group(0).strip() if bad else f"exit status {self.process.returncode}"
             raise MeasurementError(f"{self.name}: ngspice failed ({reason}); see {self.log}")

@@ -1,6 +1,7 @@
 """Runs of the real-number model and the figures taken from its streams."""
 
 import argparse
+import fcntl
 import hashlib
 import math
 import pathlib
@@ -96,12 +97,12 @@ def plusargs(parameters):
     return arguments
 
 
-def build(folder):
-    """The driver's Verilator binary in folder, built once for the current sources."""
-    folder = pathlib.Path(folder).resolve()
-    objects = folder / "verilator"
-    binary = objects / f"V{TOP}"
-    stamp = objects / "sources.sha256"
+def build(cache=ROOT / "build" / "model_cache"):
+    """The driver's Verilator binary, built once for the current sources.
+
+    The runs at every corner start at once, so the first one builds into the
+    shared cache under a lock and the others wait for it and take its binary.
+    """
     digest = hashlib.sha256()
     for source in SOURCES:
         try:
@@ -109,7 +110,18 @@ def build(folder):
         except OSError as error:
             raise MeasurementError(f"{source}: {error}") from error
     digest.update(VERILATOR_OPTIMIZE.encode())
-    if binary.is_file() and stamp.is_file() and stamp.read_text() == digest.hexdigest():
+    cache = pathlib.Path(cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    with open(cache / "lock", "w", encoding="utf-8") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return built_binary(cache / digest.hexdigest()[:16], digest.hexdigest())
+
+
+def built_binary(objects, fingerprint):
+    """The binary in objects, made there first unless its stamp matches fingerprint."""
+    binary = objects / f"V{TOP}"
+    stamp = objects / "sources.sha256"
+    if binary.is_file() and stamp.is_file() and stamp.read_text() == fingerprint:
         return binary
     if shutil.which("verilator") is None:
         raise MeasurementError("verilator is not installed")
@@ -123,7 +135,7 @@ def build(folder):
     (objects / "build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not binary.is_file():
         raise MeasurementError(f"verilator failed, see {objects / 'build.log'}")
-    stamp.write_text(digest.hexdigest())
+    stamp.write_text(fingerprint)
     return binary
 
 
@@ -164,7 +176,7 @@ def run_model(parameters, folder, sine_dbfs=None, tone_bin=None, dc_v=0.0, clock
     """
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    binary = build(folder)
+    binary = build()
     period = float(parameters.get("t_clk_s", CLOCK_S))
     stream_path = folder / f"stream_{tag}.txt"
     arguments = [str(binary)] + plusargs(parameters) + [
@@ -323,7 +335,7 @@ def children_cpu_s():
 def measure(parameters, folder):
     """Every figure that the command prints, in order."""
     start = children_cpu_s()
-    build(folder)
+    build()
     built = children_cpu_s()
     at_level = sndr_figures(parameters, folder)
     stable, sweep = msa_sweep(parameters, folder)

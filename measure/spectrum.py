@@ -14,8 +14,10 @@ def tone_spectrum(bits, cycles, band_bins, harmonics=5):
     it, so the tone and each harmonic take three bins. The floor is the mean
     power of the in-band bins that no tone, harmonic or DC touches, spread
     over every bin from 1 to band_bins.
-    Returns the second harmonic in dBc, the signal over that floor in dB and
-    the signal over floor and harmonics (SNDR) in dB.
+    Returns the power in the second harmonic's three bins in dBc (floor
+    included, so a harmonic under the floor reads as the floor there), the
+    signal over the floor in dB and the signal over floor and harmonics (SNDR)
+    in dB.
     """
     samples = np.asarray(bits, dtype=float)
     count = samples.size
@@ -49,7 +51,6 @@ def tone_spectrum(bits, cycles, band_bins, harmonics=5):
     harmonic_power = sum(power[group].sum() for group in distortion)
     # bins under a harmonic also hold floor, which is taken out of it
     harmonic_power = max(harmonic_power - power[free].mean() * sum(map(len, distortion)), 0.0)
-    second = max(second - power[free].mean() * len(distortion[0]), 1e-30 * signal)
     return {"h2_dbc": 10 * np.log10(second / signal),
             "floor_db": 10 * np.log10(signal / floor),
             "sndr_db": 10 * np.log10(signal / (floor + harmonic_power))}
