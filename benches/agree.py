@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.benches import decided_bits  # noqa: E402
+from measure.benches import decided_bits, print_figures  # noqa: E402
 from measure.blocks import (BENCHES, DeckRun, block_parameters, compose, inline,  # noqa: E402
                             loop_scale, write_parameters)
 from measure.modelrun import run_model  # noqa: E402
@@ -89,8 +89,7 @@ def main():
             run.stop()
         print(f"agree: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

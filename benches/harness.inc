@@ -11,9 +11,9 @@ VBENCH vbench 0 {vddd}
 * five, from a behavioural source with 0.1 V of compliance to VREF, so that it
 * stops as a mirror would when the IP pulls the pin up in power-down. The
 * transistor reference of the block benches stopped these runs with a time
-* step too small on its own cascode nodes at clock edges, in one run in three
-* at a 2 ns step. A transient has no noise, and the block benches keep the
-* transistor reference for its noise and output resistance.
+* step too small on its own cascode nodes at clock edges. A transient has no
+* noise, and the block benches keep the transistor reference for its noise
+* and output resistance.
 Vfix fix 0 0.4502
 XRref fix 0 0 rppd w=2u l=69.4u b=0
 Bref vref ibias_src I = -0.2*i(Vfix)*tanh((v(vref) - v(ibias_src))/0.1)
@@ -38,7 +38,10 @@ Xload qload qload_n clk dout vbench vbench 0 sg13g2_dfrbp_1
 * Every whole-modulator deck runs its transient with a 2 ns maximum step, which
 * cuts Newton iterations by a fifth against 0.5 ns. Device evaluation takes
 * nearly nine tenths of the CPU time, so the count of iterations sets the cost.
-* The kit cells carry their layout's capacitance, and vntol and abstol
-* are loosened to 100 uV and 1 nA, still below what reltol allows on any node
-* or branch that carries signal.
-.options method=gear abstol=1e-9 vntol=1e-4
+* gmin is raised from 1e-12 to 1e-10 S, because runs stopped with a time
+* step too small at rising clock edges and at the release of PD, on bench nodes
+* (clk, the IBIAS pin, the reference), and the same runs went through with it.
+* It adds 0.1 nA a junction at 1 V. The kit cells carry their layout's
+* capacitance, and vntol and abstol are loosened to 100 uV and 1 nA, still
+* below what reltol allows on any node or branch that carries signal.
+.options method=gear abstol=1e-9 vntol=1e-4 gmin=1e-10

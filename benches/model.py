@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from measure.benches import print_figures  # noqa: E402
 from measure.blocks import block_parameters, loop_scale, write_parameters  # noqa: E402
 from measure.spectrum import tone_spectrum  # noqa: E402
 from measure.stream import MeasurementError  # noqa: E402
@@ -44,8 +45,7 @@ def main(argv=None):
         path = os.path.join(folder, "params.txt")
         write_parameters(parameters, path, {"k": loop_scale(parameters)})
         if arguments.spectrum:
-            for name, value in spectrum_figures(parameters, os.path.join(folder, "model")).items():
-                print(f"{name} = {value:.6g}")
+            print_figures(spectrum_figures(parameters, os.path.join(folder, "model")))
             return 0
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)

@@ -399,10 +399,14 @@ Stops on the bench reference's cascode bias
    rppd reference current, with 0.1 V of compliance so that it stops as a
    mirror does when the IP pulls the pin up in power-down (2.45 uA in pd at
    ff_125, as before). The block and noise benches keep the transistor
-   reference, whose noise the DAC1 budget assumes. One long run with the
-   transistor reference also stopped on the clk node, at 40.4 us, so not
-   every stop came from the reference, and the agree bench reruns a stopped
-   run once at a 1 ns step and says so.
+   reference, whose noise the DAC1 budget assumes. The next sign-off run
+   still stopped three times: wake at tt on the IBIAS pin 1.8 ns after PD
+   fell, wake at ss_m40 on clk 1.1 ns after a rising edge, and one agree run
+   on the IBIAS pin. A 0.5 ns or 1 ns step took the ss_m40 run through, and
+   so did gmin raised from 1e-12 to 1e-10 S at the 2 ns step, which also
+   cleared the other two. The harness now sets gmin to 1e-10 S, which adds
+   0.1 nA a junction at 1 V, and the agree bench still reruns a stopped run
+   once at a 1 ns step and says so.
 
 Offset from a short window
    A sinc3 window needs 128 clocks to resolve 0.1 mV. The offset bench now
