@@ -18,7 +18,7 @@ Vpd pd_src 0 0
 
 .control
 save v(qload)
-tran 2n 16.35u 0 2n
+tran 1n 16.35u 0 0.5n
 rusage time
 wrdata stream.txt v(qload)
 .endc

@@ -35,13 +35,12 @@ XDUT vdda 0 vddd 0 inp inn clk pd ibias dout ishwake
 * DOUT load: a kit flop on the rising edge
 Xload qload qload_n clk dout vbench vbench 0 sg13g2_dfrbp_1
 
-* Every whole-modulator deck runs its transient with a 2 ns maximum step, which
-* cuts Newton iterations by a fifth against 0.5 ns. Device evaluation takes
-* nearly nine tenths of the CPU time, so the count of iterations sets the cost.
-* gmin is raised from 1e-12 to 1e-10 S, because runs stopped with a time
-* step too small at rising clock edges and at the release of PD, on bench nodes
-* (clk, the IBIAS pin, the reference), and the same runs went through with it.
-* It adds 0.1 nA a junction at 1 V. The kit cells carry their layout's
+* Every whole-modulator deck runs its transient with a 0.5 ns maximum step.
+* At 2 ns, which takes a fifth fewer Newton iterations, runs stopped with a
+* time step too small at rising clock edges and at the release of PD, on bench
+* nodes (clk, the IBIAS pin, the reference), and raising gmin cleared those
+* stops but not a later one on clk at ss_m40. gmin stays at 1e-10 S, which
+* adds 0.1 nA a junction at 1 V. The kit cells carry their layout's
 * capacitance, and vntol and abstol are loosened to 100 uV and 1 nA, still
 * below what reltol allows on any node or branch that carries signal.
 .options method=gear abstol=1e-9 vntol=1e-4 gmin=1e-10

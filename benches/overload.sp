@@ -20,7 +20,7 @@ Vpd pd_src 0 0
 
 .control
 save v(qload) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
-tran 2n 15.7u 0 2n
+tran 1n 15.7u 0 0.5n
 rusage time
 wrdata stream.txt v(qload)
 let first = v(xdut.out1p) - v(xdut.out1n)

@@ -2,9 +2,6 @@ Ishwake long record: -6 dBFS tone of 5 cycles in 2048 clocks (78.125 kHz)
 .include ../circuits/ishwake.spice
 .include harness.inc
 
-* a 1 ns step, half the sign-off runs' one, because the second harmonic sits
-* near -76 dBc
-
 Vinp inp_src 0 sin({vdd/2} 0.125 78.125k 1u)
 Vinn inn_src 0 sin({vdd/2} -0.125 78.125k 1u)
 Vpd pd_src 0 0
@@ -19,7 +16,7 @@ Vpd pd_src 0 0
 
 .control
 save v(qload)
-tran 1n 65.1u 0 1n
+tran 1n 65.1u 0 0.5n
 rusage time
 wrdata stream.txt v(qload)
 .endc

@@ -20,7 +20,7 @@ Vpd pd_src 0 0
 
 .control
 save v(qload) v(xdut.out1p) v(xdut.out1n)
-tran 2n 17.05u 0 2n
+tran 1n 17.05u 0 0.5n
 rusage time
 wrdata stream.txt v(qload)
 

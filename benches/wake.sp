@@ -9,7 +9,7 @@ Vpd pd_src 0 pwl(0 {vddd} 0.5u {vddd} 0.5001u 0)
 
 .control
 save v(qload) v(vdda) v(vddd) i(vdda) i(vddd) i(vibias)
-tran 2n 18.6u 0 2n
+tran 1n 18.6u 0 0.5n
 rusage time
 wrdata stream.txt v(qload)
 

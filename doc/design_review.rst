@@ -26,8 +26,9 @@ First review
      - high
      - A resonator resistor Rg of about 0.5 MOhm places the NTF zeros in band.
        IBIAS is a fixed voltage over rppd, so full scale tracks the resistors.
-     - Not covered yet. It needs the real-number model, which is not built
-       (listed in signoff/pending under the sndr row).
+     - The model bench at every corner, with its parameters from that
+       corner's block decks, holds the sndr row at ss_m40 and ss_125: 70.9 and
+       71.2 dB at k = 1.19 and 1.22, with full scale 0.986 and 0.982 Vpp.
    * - R2
      - OTA2 phase margin of 30 to 42 deg. Rz and the VG2 capacitance make a
        pole near the 100 MHz crossover, and the Rz step rings past T/2.
@@ -51,7 +52,11 @@ First review
      - medium
      - The tracking reference of R1 keeps full scale at 1.0 Vpp. The model
        clips at the OTA range and the msa_stretch row shows the margin.
-     - Not covered yet. It needs the model (listed in signoff/pending).
+     - The model bench at ff_m40 (k = 0.80) gives 62.4 dB at -6 dBFS and an
+       MSA of -2 dBFS, with the first integrator at 0.70 V at -6 dBFS and
+       0.75 V at -2 dBFS against OTA1's range of 1.0 V. The msa_stretch row
+       prints it, and the sndr_stretch row's miss there is listed in
+       signoff/pending. make overload at ff_m40 covers recovery on transistors.
    * - R5
      - DAC1 noise left out its bias mirror, 71 nV/rtHz instead of 45.
      - medium
@@ -107,8 +112,13 @@ A second reading of the plan found two more cases.
      - The test logic takes PD. It holds the counter cleared while PD is high,
        and starts the 4,096 clocks only when TEST is high and 64 clocks have
        passed since PD fell. The logic bench must run that sequence.
-     - Not built yet. The test-mode logic and its bench are listed in
-       signoff/pending with this rule.
+     - rtl/ishwake_test.sv holds the counter cleared while PD is high and
+       starts 64 clocks after PD falls. The logic bench around the model
+       raises TEST in power-down, releases PD 100 us later and checks that the
+       count covers exactly the 4,096 clocks from 64 clocks after PD fell,
+       with no valid flag before. It also aborts a count by TEST and by PD.
+       A planted count window of 4,095 clocks
+       (tests/faults/testmode_short_window.patch) fails the logic_bench row.
 
 Review of the first whole modulator
 -----------------------------------
@@ -231,6 +241,7 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
      - dac_isi prints the charge per rising and falling transition at every
        corner, and the project row dac1_transition_symmetry holds the
        difference under 3e-4 of I1 T. The CI run at commit e5b02d5 gave
-       4.7e-6 (tt) to 2.3e-5 (ff_125). The long run that would show
-       the second harmonic on transistors is make spectrum, which comes with
-       the model and is not built yet.
+       4.7e-6 (tt) to 2.3e-5 (ff_125). The model takes each corner's
+       measured charges. make spectrum runs the 2,048-clock transistor record
+       at tt and ss_125 beside the model; the README records its second
+       harmonic and floor.
