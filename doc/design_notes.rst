@@ -406,11 +406,14 @@ Stops on the bench reference's cascode bias
    so did gmin raised from 1e-12 to 1e-10 S at the 2 ns step, which also
    cleared the other two. With gmin at 1e-10 S the next sign-off run still
    stopped, wake at ss_m40 on clk at 9.16 us, 1.3 ns after a rising edge, so
-   gmin only moved that stop. The whole-modulator benches are back at the
-   0.5 ns step, with which the CI run at e5b02d5 had no stop in 27 runs, and
-   keep gmin at 1e-10 S (0.1 nA a junction at 1 V) and the behavioural
-   reference. The agree bench reruns a stopped run once at a 0.25 ns step
-   and says so. The CPU time that the 2 ns step would have saved is lost.
+   gmin only moved that stop. Back at the 0.5 ns step with gmin and the
+   behavioural reference, the wake run at ss_m40 stopped once more, on the
+   IBIAS pin at 14.9 us. The whole-modulator benches now run exactly the
+   harness of commit e5b02d5 (0.5 ns step, transistor reference, default
+   gmin), whose wake, typ and pd runs passed there, and which is
+   deterministic. The agree bench, which that commit did not have, reruns a
+   stopped run once at a 0.25 ns step and says so. The CPU time that the
+   2 ns step would have saved is lost.
 
 Offset from a short window
    A sinc3 window needs 128 clocks to resolve 0.1 mV. The offset bench now
