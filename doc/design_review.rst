@@ -212,13 +212,12 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
        integrator's state, in place of a 128-clock sinc3 window.
      - Every whole-modulator bench prints cpu_s_per_clock, and the README
        gives the sign-off run's CPU seconds and the CI time. At commit
-       e5b02d5 make check took 23.1 minutes on 8 cores and 9,442 CPU
-       seconds, with no stop in its 27 whole-modulator runs, at 1.7 to 2.6
-       CPU seconds a clock, and 1.95 alone on a quiet machine. A wake run
-       on OTA1's schematic at ss_m40 still stopped, so the stop is rarer but
-       not removed. The aims of
-       1.3 CPU seconds a clock and 7,000 CPU seconds are missed and stand in
-       signoff/pending.
+       e5fa6e7, with the model, agree, logic and flow benches, make check
+       took 48.6 minutes on 8 cores and 13,280 CPU seconds, with no stop in
+       its 32 whole-modulator runs, at 1.9 to 2.7 CPU seconds a clock. A
+       2 ns step and looser tolerances each saved a fifth or more and each
+       brought stops back. The 10,000 CPU seconds are missed and stand in
+       signoff/pending with the three attempts.
    * - L7
      - typ and offset set only the four integrator outputs, so with the bit
        at a rail C1 and C2 started charged.

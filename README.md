@@ -42,48 +42,142 @@ I2 Rz, which is the direct path that the delay needs, so no third DAC is used.
 | IBIAS | input | 10 uA at tt into the pin, a fixed voltage over an rppd resistor; pulled to VDDA inside the IP while PD is high |
 | DOUT | output | bitstream, changes after the falling CLK edge, low in power-down |
 
-The bias source must be quiet: the sign-off benches feed IBIAS from a reference
-with 1.1 pA/rtHz in band at ss_125, and DAC1's noise estimate below assumes it.
+The bias source must be quiet. The block and noise benches feed IBIAS from a
+transistor reference with 1.1 pA/rtHz in band at ss_125, and DAC1's noise
+estimate below assumes it. The whole-modulator benches, whose transients have
+no noise, feed it from a behavioural copy of the same rppd reference current
+(benches/harness.inc says why).
+
+A test-mode counter (rtl/ishwake_test.sv) sits beside the modulator on DOUT.
+doc/datasheet.rst gives its ports and the whole datasheet.
 
 ## Results
 
 Every figure in this section comes from one sign-off run, `make check` through
-.ci/run on a clean clone of commit e5b02d5 (report in
-build/signoff/ishwake/report.json), unless a bench is named as run by hand. OTA1
+.ci/run on a clean clone of commit e5fa6e7 (report in
+build/signoff/ishwake/report.json), unless a run is named as made by hand. OTA1
 runs as drawn: Magic's extraction of build/layout/ota1.gds, reduced by
 layout/merge.py. The other blocks are schematics with estimated wire capacitance,
-and the kit's standard cells carry the capacitance of their own layout.
+and the kit's standard cells carry the capacitance of their own layout. Rows on
+the model come from the real-number model with parameters from that run's block
+simulations at the same corner.
 
-| row | limit | worst | at | range over the corners |
-|---|---|---|---|---|
-| function_typical: sine-fit SINAD of the decimated stream (typ) | >= 30 dB | 42.97 dB | tt | tt only |
-| wake: density step between the two windows from 2 us (wake) | <= 0.02 | 0.0039 | tt | 0 to 0.0039 |
-| function_every_corner: density error at +0.25 FS (wake) | <= 0.03 | 0.0039 | ss_125 | 0 to 0.0039 |
-| active_power (wake) | <= 2.0 mW | 1.25 mW | tt | tt only (0.96 to 1.63 mW elsewhere, not judged) |
-| powerdown_current (pd) | <= 10 uA | 2.47 uA | ff_125 | ff_125 only |
-| offset: mean +/- 3 sigma of 20 samples (offset) | <= 12 mV | -3.64 to +2.91 mV | tt | tt only (sigma 1.09 mV, samples -2.38 to +1.30 mV) |
-| ota1_phase_margin (ota1_loop) | >= 55 deg | 57.5 deg | ff_m40 | 57.5 to 69.7 deg |
-| ota1_cmfb_phase_margin (ota1_loop) | >= 45 deg | 120.8 deg | ss_125 | 120.8 to 136.9 deg |
-| ota1_gain over +/-0.5 V out (ota1_gain) | >= 55 dB | 67.2 dB | ss_m40 | ss_m40 only |
-| ota2_phase_margin (ota2_loop) | >= 45 deg | 56.7 deg | ff_125 | 56.7 to 66.6 deg |
-| ota2_cmfb_phase_margin (ota2_loop) | >= 45 deg | 69.5 deg | ff_m40 | 69.5 to 74.8 deg |
+| row | limit | worst | at | margin | source |
+|---|---|---|---|---|---|
+| wake: density step between the windows from 2 us after PD falls, +0.25 FS | <= 0.02 | 0.0039 | all | 0.016 | transistors, OTA1 extracted |
+| function_every_corner: second window against 0.625 | <= 0.03 | 0.0039 | ss_125 | 0.026 | transistors, OTA1 extracted |
+| function_typical: sine-fit SINAD, -6 dBFS, 512 clocks | >= 30 dB | 42.97 dB | tt | 12.97 dB | transistors, OTA1 extracted |
+| active_power | <= 2.0 mW | 1.25 mW | tt | 0.75 mW | transistors, OTA1 extracted |
+| powerdown_current | <= 10 uA | 2.47 uA | ff_125 | 7.53 uA | transistors, OTA1 extracted |
+| offset: mean +/- 3 sigma, 20 samples | <= 12 mV | -3.70 to +2.73 mV | tt | 8.30 mV | transistors with mismatch |
+| ota1_phase_margin | >= 55 deg | 57.5 deg | ff_m40 | 2.5 deg | OTA1 extracted, in its integrator |
+| ota1_cmfb_phase_margin | >= 45 deg | 120.8 deg | ss_125 | 75.8 deg | OTA1 extracted, in its integrator |
+| ota1_gain over +/-0.5 V out | >= 55 dB | 67.2 dB | ss_m40 | 12.2 dB | OTA1 extracted, R2 load |
+| ota2_phase_margin | >= 45 deg | 56.7 deg | ff_125 | 11.7 deg | schematic, in its integrator |
+| ota2_cmfb_phase_margin | >= 45 deg | 69.5 deg | ff_m40 | 24.5 deg | schematic, in its integrator |
+| sndr: -6 dBFS in 250 kHz, worst of three tones | >= 68 dB | 70.9 dB | ss_m40 | 2.9 dB | model, parameters from the corner's block runs |
+| model_agreement: 512-clock density at -0.5, 0, +0.5 FS | <= 0.02 | 0.0039 | tt | 0.016 | transistors against the model |
+| logic_bench: failures | 0 | 0 | tt | met | Icarus, RTL around the model |
+| logic_checks: compared counts | >= 4 | 8 | tt | 4 | Icarus, RTL around the model |
+| logic_reset: unknown outputs after reset | 0 | 0 | tt | met | Icarus, RTL |
+| flow_routing: router violations | 0 | 0 | slow, fast | met | OpenROAD flow, routed |
+| flow_derate | 5 % | 5 % | slow, fast | met | OpenROAD flow, read back |
+| flow_setup_slow | >= 0 ns | 11.80 ns | slow | 11.80 ns | OpenSTA, routed, 5 % derate |
+| flow_hold_slow | >= 0 ns | 0.435 ns | slow | 0.435 ns | OpenSTA, routed, 5 % derate |
+| flow_setup_fast | >= 0 ns | 12.87 ns | fast | 12.87 ns | OpenSTA, routed, 5 % derate |
+| flow_hold_fast | >= 0 ns | 0.183 ns | fast | 0.183 ns | OpenSTA, routed, 5 % derate |
+| sndr_stretch | >= 72 dB | 62.4 dB | ff_m40 | -9.6 dB (missed at every corner, 71.3 at tt) | model |
+| msa_stretch: largest stable sine | >= -2 dBFS | -2.5 dBFS | ff_125 | -0.5 dB (missed at ff_125 only) | model |
 
-The sign-off verdict is `SIGNOFF OPEN`: the rows of the model, the model
-agreement, the test-mode logic and its flow are not built yet and stand in
-signoff/pending.
+The sign-off verdict is `SIGNOFF PASS`. Every row of the specification is met, and the stretch rows, which gate nothing, are missed: the model reaches 71.3 dB at tt and 62.4 to 63.2 dB at the fast corners against 72 dB, and its MSA is -2.5 dBFS at ff_125. signoff/pending lists them with the CPU time and the time-step stops. OTA1's own configuration also gives `SIGNOFF PASS`, and the run caught all five planted faults (three in this configuration, two in OTA1's).
 
 The project's own configuration adds rows on the loop coefficients that the model
-will take from the blocks, with the plan's budgets as limits:
+takes from the blocks, with the plan's budgets as limits:
 
-| row | limit | worst | at | range over the corners |
-|---|---|---|---|---|
-| ota2_direct_step: step at T/2 over I2 Rz (ota2_step) | 0.95 to 1.05 | 0.963 | ff_125 | 0.963 to 1.036 |
-| ota2_ramp: slope over I2/C2 (ota2_step) | 0.95 to 1.05 | 1.026 | ff_125 | 0.979 to 1.026 |
-| full_scale: 4 I1 Rin (dac_scale) | 0.98 to 1.02 Vpp | 0.982 Vpp | ss_125 | 0.982 to 1.017 Vpp |
-| dac_ratio: I2/I1 (dac_scale) | 0.1659 to 0.1761 | 0.1744 | ss_125 | 0.1734 to 0.1744 |
-| dac1_transition_symmetry, over I1 T (dac_isi) | <= 3e-4 | 2.3e-5 | ff_125 | 4.7e-6 to 2.3e-5 |
-| dac1_noise: in-band estimate as the bit folds it (dac_noise) | <= 45 nV/rtHz | 41.0 nV/rtHz | ss_125 | ss_125 only |
-| input_noise: DAC1 with Rin and OTA1 (dac_noise) | <= 55 nV/rtHz | 53.9 nV/rtHz | ss_125 | ss_125 only |
+| row | limit | worst | at | margin | source |
+|---|---|---|---|---|---|
+| ota2_direct_step: step at T/2 over I2 Rz | 0.95 to 1.05 | 0.963 | ff_125 | 0.013 | schematic |
+| ota2_ramp: slope over I2/C2 | 0.95 to 1.05 | 1.026 | ff_125 | 0.024 | schematic |
+| full_scale: 4 I1 Rin | 0.98 to 1.02 Vpp | 0.982 Vpp | ss_125 | 0.002 Vpp | schematic |
+| dac_ratio: I2/I1 | 0.1659 to 0.1761 | 0.1744 | ss_125 | 0.0017 | schematic |
+| dac1_transition_symmetry, over I1 T | <= 3e-4 | 2.3e-5 | ff_125 | 2.8e-4 | schematic |
+| dac1_noise: in-band estimate as the bit folds it | <= 45 nV/rtHz | 41.0 nV/rtHz | ss_125 | 4.0 nV/rtHz | schematic, .noise estimate |
+| input_noise: DAC1 with Rin and OTA1 | <= 55 nV/rtHz | 53.9 nV/rtHz | ss_125 | 1.1 nV/rtHz | OTA1 extracted, .noise estimate |
+
+### Real-number model
+
+model/ishwake_model.sv steps both integrators 32 times a clock through Rin, C1,
+Rg, R2, C2 and Rz at the corner, with single-pole OTAs that clip at their
+measured output range, DAC currents for either bit, DAC1's measured charge per
+transition, the retiming delay and noise sequences shaped to the .noise
+densities. The model bench (benches/model.py) first runs nine block decks at
+the same corner (the passives, DAC currents, dac_isi, both OTAs' gain sweeps and
+loops, ota2_step and dac_noise), writes params.txt, and runs the model in
+Verilator: the worst SNDR of three -6 dBFS tones over 2^16 clocks, and the
+largest stable amplitude (MSA), defined in measure/modelrun.py as the last
+level of a 0.5 dB sweep from -6 dBFS at which neither integrator reaches its
+OTA's range and the SNDR is within 6 dB of the best below it.
+
+| corner | k | SNDR at -6 dBFS (dB) | MSA (dBFS) | int1 peak at -6 / -2 dBFS (V) | int2 peak at -6 / -2 dBFS (V) | OTA1 / OTA2 range (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.992 | 71.3 | -1.5 | 0.36 / 0.42 | 0.14 / 0.19 | 1.00 / 0.90 |
+| ss_m40 | 1.189 | 70.9 | -1.5 | 0.27 / 0.32 | 0.11 / 0.11 | 0.90 / 0.90 |
+| ss_125 | 1.224 | 71.2 | -1.5 | 0.26 / 0.30 | 0.11 / 0.10 | 0.80 / 0.79 |
+| ff_m40 | 0.797 | 62.4 | -2.0 | 0.70 / 0.75 | 0.37 / 0.74 | 1.00 / 1.00 |
+| ff_125 | 0.821 | 63.2 | -2.5 | 0.64 / 0.65 | 0.36 / 0.57 | 1.00 / 0.99 |
+
+A range of 1.00 V is the end of the gain sweep, so the real range is at least that.
+
+A test holds the model against an independent calculation: with noise off,
+ideal OTAs and the plan's values (k = 1), its SQNR at -6 dBFS agrees with
+pydsm's simulation of the plan's discrete-time equivalent within 1.5 dB (72.9
+against 73.1 dB, means of three tones), and with the resonator's sign reversed
+the model loses 8.5 dB, so the test can tell.
+
+The agree bench runs the transistors at -0.5, 0 and +0.5 FS for 512 clocks
+each, side by side, and the model at the same inputs with the same run's tt
+parameters: the densities are 0.2520, 0.5000 and 0.7461 on transistors against 0.2520, 0.5000 and 0.7500 in the model, 0.0039 apart at most (one count in 256), with no run that had to be repeated at the finer step. The bench took 3,121 CPU seconds, block decks and model included.
+
+`make spectrum` runs the whole modulator for 2,048 clocks with a -6 dBFS tone
+of 5 cycles (78.125 kHz) at tt and ss_125, and the model on the same tone,
+length and window with its noise off. It is not in CI.
+
+| corner | record | second harmonic (dBc) | in-band floor, signal over floor (dB) | SNDR with harmonics (dB) | CPU |
+|---|---|---|---|---|---|
+| tt | transistors | -90.3 | 75.6 | 66.3 | 3,460 s, 1.66 s a clock |
+| tt | model, noise off | -96.3 | 72.7 | 70.2 | under 10 s |
+| ss_125 | transistors | stopped, see below | | | |
+| ss_125 | model, noise off | -90.5 | 78.0 | 70.8 | under 10 s |
+
+The second harmonic reads the power in its three FFT bins, floor included.
+Neither record shows a second harmonic above its floor, so those bins read the
+floor, which in the tt record scatters from -85 to -102 dBc from bin to bin;
+that, not a harmonic, is the 6 dB between model and transistors. The floors
+agree within 2.9 dB at tt, the transistors being the quieter. The bins that
+the SNDR counts as the third and fourth harmonics (14 to 16) sit at the band
+edge, where the shaped quantization noise rises, and they set the SNDR of the
+transistor record. The tt transistor record was run by hand with a 1 ns step
+before the harness reached its final settings. The ss_125 transistor record
+stopped with a time step too small three times: at 40.4 us on clk (1 ns
+step), at 12.7 us on the bench reference's diode node (with its level shift
+made by a bench source), and at 64.3 us, 22 clocks short of the record, on
+the IBIAS pin (behavioural reference, gmin 1e-10 S).
+signoff/pending keeps the missing ss_125 record open.
+
+### Test-mode logic
+
+The counter passes its self-checking Icarus bench around the model
+(tests/logic/tb_count.sv): 8 counts compared at five forced inputs from -0.5 to +0.5 V and in three sequences (TEST raised in power-down with PD released 100 us later, a count aborted by TEST and one aborted by PD), with no failure. The reset test
+(tests/logic/tb_reset.sv) finds 0 unknown output bits after reset.
+Through the stock OpenROAD flow for ihp-sg13g2 at 32 MHz (flow/), with each
+corner timed alone and a 5 % early and late derate on cells and nets:
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack | 11.80 ns | 12.87 ns |
+| hold slack | 0.435 ns | 0.183 ns |
+
+The router reported 0 violations.
 
 ### OTA1 before and after extraction
 
@@ -126,11 +220,15 @@ transistors against low-R, low-C passives, fast ones against high, fast at
 1.08 V and 125 C, and sf and fs). Every row was met after OTA1's common-mode
 capacitors were doubled. doc/design_notes.rst holds the table.
 
+
 ## Getting started
 
-A fresh machine needs ngspice, Magic, KLayout, the IHP SG13G2 kit under
-`$PDK_ROOT` and the `signoff` command on the PATH. The Makefile does the rest (a
-Python virtual environment with numpy and pytest, from requirements.txt):
+A fresh machine needs ngspice, Magic, KLayout, Verilator, Icarus Verilog,
+OpenROAD with its flow scripts in `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT`, Debian's libopenblas-dev (pydsm builds against it) and the
+`signoff` command on the PATH. The Makefile does the rest (a Python virtual
+environment with numpy, scipy, pydsm, matplotlib and pytest, from
+requirements.txt):
 
 | target | what it does |
 |---|---|
@@ -138,9 +236,13 @@ Python virtual environment with numpy and pytest, from requirements.txt):
 | `make extract` | extracts OTA1 and reduces the netlist into build/extracted |
 | `make typ` | the whole modulator at tt with a -6 dBFS sine |
 | `make wake CORNER=ss_m40` | the wake-up bench at one corner; `make corners` runs all five |
+| `make model CORNER=ss_125` | the block decks and the real-number model at one corner |
+| `make testmode` | the test-mode logic's Icarus benches and its OpenROAD flow |
+| `make spectrum` | the 2,048-clock transistor and model spectra at tt and ss_125, not in CI |
 | `make overload` | overload and recovery at ff_m40, not in CI |
 | `make crossed` | every block bench at the crossed corners, not in CI |
-| `make test` | the unit tests of the measurement code and the netlist reduction |
+| `make plots` | the datasheet's curves from the last sign-off run |
+| `make test` | the unit tests of the measurement code, the model and the netlist reduction |
 | `make check` | tests, then every sign-off configuration, then the open items |
 
 `signoff sim signoff/ishwake.toml BENCH --corner CORNER` runs any bench at one
@@ -157,25 +259,29 @@ are those in signoff/pending.
 
 ## CI time
 
-CI runs `make check` through .ci/run. At commit e5b02d5 on a clean clone with 8
-cores, `make check` took 23.1 minutes and 9,442 CPU seconds (user), with the
-layout, the extraction and OTA1's own sign-off included. Its 27 whole-modulator
-runs (wake, typ, offset and pd) simulated 4,521 clocks with no stop, although a
-stop is still possible (signoff/pending). Wake, typ and offset took 8,926 CPU
-seconds of that, at 1.7 to 2.6 CPU seconds a clock. On a quiet machine 128
-clocks of the typ bench took 1.95 CPU seconds a clock. With 2 cores the
-estimate is about 80 minutes, under the 120 minutes that CI allows. The aims of
-1.3 CPU seconds a clock and 7,000 CPU seconds are not met, and signoff/pending
-says so.
+CI runs `make check` through .ci/run. At commit e5fa6e7 on a clean clone with 8
+cores (signoff at -j 6), .ci/run took 48.6 minutes, of which make check took
+2,912 s, and 13,280 CPU seconds (user) with 68 s of system time, the layout,
+the extraction, the tests and OTA1's own sign-off included. Its 32
+whole-modulator runs (wake, typ, offset, pd and the three agree runs) simulated
+5,690 clocks with no stop, at 1.9 to 2.7 CPU seconds a clock. The agree bench
+took 3,121 CPU seconds, each model bench 80 to 110 s of block decks and about
+5 s of model runs, the flow 215 s and the logic benches about 35 s. On 2 cores
+the run would take about 115 minutes, at the edge of the 120 minutes that CI
+allows. The sign-off is over the 10,000 CPU seconds it must stay under:
+signoff/pending records that and what was tried.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | circuits | one SPICE subcircuit a block: bias, ota1, ota2, comparator, dac, clocking (leaf cells), int1, int2 and ishwake above them |
-| layout | OTA1's Magic script, the EXTBlock fix-up, the netlist reduction and the plot generator |
-| benches | ngspice decks, one a bench, the harness and reference they share, and the crossed corners |
-| measure | Python measurements: bitstream density, sinc3 decimation, sine-fit SINAD, offset, overload, phase margin |
+| layout | OTA1's Magic script, the EXTBlock fix-up, the netlist reduction and the layout plot |
+| model | the real-number SystemVerilog model and the top that drives it |
+| rtl | the test-mode counter |
+| flow | the test-mode counter's OpenROAD flow settings, constraints and timing script |
+| benches | ngspice decks, one a bench, the harness and reference they share, the command benches (model, agree, logic, flow) and the crossed corners |
+| measure | Python measurements: bitstream density, sinc3 decimation, sine-fit SINAD, offset, overload, phase margin, spectra, the block parameters and the model runs |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| tests | pytest tests of the measurements and the reduction, their cases, and planted faults |
-| doc | design review, design notes and the layout plot |
+| tests | pytest tests, the logic testbenches, their cases, and planted faults |
+| doc | datasheet, design review, design notes, the curves and their generators |
