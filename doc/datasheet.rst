@@ -496,7 +496,9 @@ Curves
 
    The model's SNDR against input level at ss_m40 and ss_125, with the
    parameters of the sign-off run's model bench at each corner (a 49.3 kHz
-   tone, 2^16 clocks, Hann window, 250 kHz band).
+   tone, 2^16 clocks, Hann window, 250 kHz band). Below about -40 dBFS the
+   in-band error is larger than at -6 dBFS, so the SNDR falls faster than the
+   input there. That range of the model was not looked into further.
 
 .. figure:: model_spectrum_ss125.png
 
