@@ -136,7 +136,7 @@ the model loses 8.5 dB, so the test can tell.
 
 The agree bench runs the transistors at -0.5, 0 and +0.5 FS for 512 clocks
 each, side by side, and the model at the same inputs with the same run's tt
-parameters: the densities are 0.2520, 0.5000 and 0.7461 on transistors against 0.2520, 0.5000 and 0.7500 in the model, 0.0039 apart at most (one count in 256), with no run that had to be repeated at the finer step. The bench took 3,121 CPU seconds, block decks and model included.
+parameters: the densities are 0.2520, 0.5000 and 0.7461 on transistors against 0.2520, 0.5000 and 0.7500 in the model, 0.0039 apart at most (two counts in 512), with no run that had to be repeated at the finer step. The bench took 3,121 CPU seconds, block decks and model included.
 
 `make spectrum` runs the whole modulator for 2,048 clocks with a -6 dBFS tone
 of 5 cycles (78.125 kHz) at tt and ss_125, and the model on the same tone,
