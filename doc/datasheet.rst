@@ -413,10 +413,11 @@ peaks are the integrators' largest differential outputs, at -6 dBFS and at
      - 0.36 / 0.57
      - 1.00 / 0.99
 
-At k = 0.80 (ff_m40) the loop filter is fastest and the first integrator swings
-to 0.70 V at -6 dBFS. The SNDR there is 62.4 dB, which the
-plan's ideal loop predicted (63.7 dB). The binding SNDR row is at the slow
-corners, where the model gives 70.9 (ss_m40) and 71.2 (ss_125) dB.
+A range of 1.00 V is the end of the gain sweep, so the OTA's real range is at
+least that. At k = 0.80 (ff_m40) the loop filter is fastest and the first
+integrator swings to 0.70 V at -6 dBFS. The SNDR there is 62.4 dB, close to the
+63.7 dB that the plan's ideal loop predicted. The binding SNDR row is at the
+slow corners, where the model gives 70.9 dB (ss_m40) and 71.2 dB (ss_125).
 
 Test mode
 ---------
