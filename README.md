@@ -269,7 +269,10 @@ took 3,121 CPU seconds, each model bench 80 to 110 s of block decks and about
 5 s of model runs, the flow 215 s and the logic benches about 35 s. On 2 cores
 the run would take about 115 minutes, at the edge of the 120 minutes that CI
 allows. The sign-off is over the 10,000 CPU seconds it must stay under:
-signoff/pending records that and what was tried.
+signoff/pending records that and what was tried. A second clean-clone run at
+commit d297336, which only adds the CI script's checks for the logic and flow
+tools, gave the same verdicts in 53.5 minutes and 14,400 CPU seconds, with one
+make spectrum run on the machine beside it.
 
 ## Repository
 
