@@ -535,8 +535,9 @@ length (spec:sndr), the test counter's window one clock short
 (spec:logic_bench), and OTA1's missing via (in OTA1's configuration).
 
 Run by hand and recorded in the README: make overload at ff_m40, make crossed
-at nine crossed corners, and make spectrum at tt. Its ss_125 transistor record
-stopped with a time step too small, and the README says where.
+at nine crossed corners, and make spectrum at tt and ss_125. At ss_125 the
+transistors' in-band floor lies 5.6 dB above the model's, for a cause not yet
+found.
 
 Not run: a layout of any block but OTA1, so the other areas are estimates and
 their wiring is an estimate in the schematics; periodic noise, which ngspice

@@ -146,23 +146,27 @@ length and window with its noise off. It is not in CI.
 |---|---|---|---|---|---|
 | tt | transistors | -90.3 | 75.6 | 66.3 | 3,460 s, 1.66 s a clock |
 | tt | model, noise off | -96.3 | 72.7 | 70.2 | under 10 s |
-| ss_125 | transistors | stopped, see below | | | |
+| ss_125 | transistors | -86.5 | 72.4 | 69.4 | 4,350 s, 2.09 s a clock |
 | ss_125 | model, noise off | -90.5 | 78.0 | 70.8 | under 10 s |
 
 The second harmonic reads the power in its three FFT bins, floor included.
-Neither record shows a second harmonic above its floor, so those bins read the
-floor, which in the tt record scatters from -85 to -102 dBc from bin to bin;
-that, not a harmonic, is the 6 dB between model and transistors. The floors
-agree within 2.9 dB at tt, the transistors being the quieter. The bins that
-the SNDR counts as the third and fourth harmonics (14 to 16) sit at the band
-edge, where the shaped quantization noise rises, and they set the SNDR of the
-transistor record. The tt transistor record was run by hand with a 1 ns step
-before the harness reached its final settings. The ss_125 transistor record
-stopped with a time step too small three times: at 40.4 us on clk (1 ns
-step), at 12.7 us on the bench reference's diode node (with its level shift
-made by a bench source), and at 64.3 us, 22 clocks short of the record, on
-the IBIAS pin (behavioural reference, gmin 1e-10 S).
-signoff/pending keeps the missing ss_125 record open.
+Neither record shows a second harmonic clearly above its floor, so those bins
+read near the floor, which in the tt record scatters from -85 to -102 dBc from
+bin to bin. That, not a harmonic, is the 6 dB between model and transistors at
+tt, and model and transistors are within 4 dB at ss_125. The floors agree
+within 2.9 dB at tt, the transistors being the quieter, but at ss_125 the
+transistors' floor is 5.6 dB above the model's. Its cause was not found. The
+model leaves out OTA slew and nonlinearity, DAC2's transition charge and the
+comparator's decision time, and the difference stays open in signoff/pending.
+The bins that the SNDR counts as the third and fourth harmonics (14 to 16) sit
+at the band edge, where the shaped quantization noise rises, and they set the
+SNDR of the transistor records. The tt transistor record was run by hand with a
+1 ns step and the transistor reference, before the harness reached its final
+settings. The ss_125 record ran with the final harness after three earlier
+attempts stopped with a time step too small: at 40.4 us on clk (1 ns step), at
+12.7 us on the bench reference's diode node (with its level shift made by a
+bench source), and at 64.3 us on the IBIAS pin (behavioural reference, gmin
+1e-10 S).
 
 ### Test-mode logic
 
