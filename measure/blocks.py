@@ -6,14 +6,13 @@ import re
 import resource
 import subprocess
 
-from .benches import loop_figures
+from .benches import PERIOD, loop_figures
 from .stream import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 CIRCUITS = os.path.join(ROOT, "circuits")
 CELLS = ("bias", "ota1", "ota2", "comparator", "dac", "clocking")
-PERIOD = 31.25e-9
 SOURCE_OHM = 1e3
 
 # The passives of the two integrators, as int1 and int2 draw them
