@@ -18,8 +18,8 @@ CLOCKS = 512
 SIMULATED_CLOCKS = 523
 
 
-TRAN = "tran 1n 16.35u 0 0.5n"
-FINE_TRAN = "tran 1n 16.35u 0 0.25n"
+TRAN = "tran 1n 16.35u 0 1n"
+FINE_TRAN = "tran 1n 16.35u 0 0.5n"
 
 
 def transistor_deck(level, header, netlist, fine=False):
@@ -34,7 +34,7 @@ def transistor_deck(level, header, netlist, fine=False):
 
 def finish(runs, tag, level, header, netlist):
     """Wait for one transistor run; one that stopped on a time step too small runs
-    again at a 0.25 ns step. Returns the number of such reruns."""
+    again at a 0.5 ns step. Returns the number of such reruns."""
     try:
         runs[tag].finish()
         return 0

@@ -1,4 +1,4 @@
-* Whole-modulator harness: supplies, reference, clock, input resistors, DUT and load flop.
+* Whole-modulator harness: supplies, reference, clock, input resistors, DUT and DOUT load.
 * The including deck drives nodes inp_src, inn_src and pd_src.
 .include reference.inc
 
@@ -24,16 +24,20 @@ Xpdbuf pd pd_src vbench 0 sg13g2_buf_1
 
 XDUT vdda 0 vddd 0 inp inn clk pd ibias dout ishwake
 
-* DOUT load: a kit flop on the rising edge
-Xload qload qload_n clk dout vbench vbench 0 sg13g2_dfrbp_1
+* DOUT load: the D pin of a kit flop, two 0.42 um gates and their wiring. The stream
+* is read from DOUT at each rising clock edge, where such a flop would sample it;
+* DOUT changes half a clock away from there, on the retiming edge. A kit flop here
+* cost 34 PSP devices, about a tenth of the CPU time of every run.
+Cdout dout 0 2f
 
-* Every whole-modulator deck runs its transient with a 0.5 ns maximum step.
-* Runs stopped with a time step too small about 1 ns after a rising clock edge,
-* while the comparator decided and a retiming flop's master latch flipped.
-* Newton failed at every step size down to 1e-21 s there, and the named node
-* varied (the bench reference, the IBIAS pin, the input). The kit cells now carry
-* their layout's capacitance, and vntol and abstol are loosened to 100 uV and
-* 1 nA, still below what reltol allows on any node or branch that carries signal.
-* A 2 ns step, gmin at 1e-10 S and a behavioural IBIAS source were each tried
-* to save CPU time, and each still stopped a wake run at ss_m40.
-.options method=gear abstol=1e-9 vntol=1e-4
+* Every whole-modulator deck runs its transient with a 1 ns maximum step and the
+* KLU solver (the matrix holds 2,000 equations with extracted OTA1). The command
+* that runs a deck (benches/transient.py, benches/agree.py) runs one that stopped
+* with a time step too small once more at 0.5 ns and prints fine_step_reruns.
+* Such stops came about 1 ns after a rising clock edge, while the comparator
+* decided and a retiming flop's master latch flipped; Newton then failed at every
+* step size down to 1e-21 s, and the node that ngspice named varied (the bench
+* reference, the IBIAS pin, clk). The kit cells carry their layout's capacitance,
+* and vntol and abstol are loosened to 100 uV and 1 nA, still below what reltol
+* allows on any node or branch that carries signal.
+.options method=gear abstol=1e-9 vntol=1e-4 klu

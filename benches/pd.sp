@@ -9,7 +9,7 @@ Vpd pd_src 0 pwl(0 0 0.5u 0 0.5001u {vddd})
 
 .control
 save i(vdda) i(vddd) i(vibias)
-tran 1n 2.5u 0 0.5n
+tran 1n 2.5u 0 1n
 meas tran ia avg i(vdda) from=1.5u to=2.5u
 meas tran id avg i(vddd) from=1.5u to=2.5u
 meas tran ir avg i(vibias) from=1.5u to=2.5u

@@ -15,9 +15,9 @@ Vpd pd_src 0 0
 + v(xdut.xclocking.xflopdb.net5)={vddd} v(xdut.xclocking.xflopdb.net2)=0
 
 .control
-save v(qload)
-tran 1n 65.1u 0 0.5n
+save v(dout)
+tran 1n 65.1u 0 1n
 rusage time
-wrdata stream.txt v(qload)
+wrdata stream.txt v(dout)
 .endc
 .end

@@ -19,10 +19,10 @@ Vpd pd_src 0 0
 + v(xdut.xclocking.xflopdb.net5)={vddd} v(xdut.xclocking.xflopdb.net2)=0
 
 .control
-save v(qload) v(xdut.out1p) v(xdut.out1n)
-tran 1n 17.05u 0 0.5n
+save v(dout) v(xdut.out1p) v(xdut.out1n)
+tran 1n 17.05u 0 1n
 rusage time
-wrdata stream.txt v(qload)
+wrdata stream.txt v(dout)
 
 * first integrator peak, differential
 let first = v(xdut.out1p) - v(xdut.out1n)

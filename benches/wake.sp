@@ -8,10 +8,10 @@ Vinn inn_src 0 {vdd/2 - 0.0625}
 Vpd pd_src 0 pwl(0 {vddd} 0.5u {vddd} 0.5001u 0)
 
 .control
-save v(qload) v(vdda) v(vddd) i(vdda) i(vddd) i(vibias)
-tran 1n 18.6u 0 0.5n
+save v(dout) v(vdda) v(vddd) i(vdda) i(vddd) i(vibias)
+tran 1n 18.6u 0 1n
 rusage time
-wrdata stream.txt v(qload)
+wrdata stream.txt v(dout)
 
 * converting: the second window, 10.5 us to 18.5 us
 meas tran va avg v(vdda) from=10.5u to=18.5u

@@ -24,7 +24,7 @@ RECOVERY_TOLERANCE = 0.02
 
 
 def stream_bits(path, first, count, threshold):
-    """Bits of the bench flop's output, sampled mid-cycle from first on."""
+    """Bits of DOUT, sampled at first + k T as a flop clocked by the bench would."""
     data = read_columns(path, 2)
     return sample_bits(data[:, 0], data[:, 1], first, PERIOD, count, threshold)
 
@@ -32,10 +32,11 @@ def stream_bits(path, first, count, threshold):
 def decided_bits(path, first_edge, start, count, threshold):
     """Bits decided at edge start and the count - 1 edges after it.
 
-    The comparator decides at a rising edge, the bit is retimed on the falling
-    edge, and the bench flop shows it after the next rising edge.
+    The comparator decides at a rising edge and the bit is retimed onto DOUT at
+    the falling edge after it, so the next rising edge, half a clock from either
+    DOUT edge, samples it.
     """
-    return stream_bits(path, first_edge + (start + 1.5) * PERIOD, count, threshold)
+    return stream_bits(path, first_edge + (start + 1) * PERIOD, count, threshold)
 
 
 def cpu_seconds(log_path):

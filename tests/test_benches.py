@@ -11,10 +11,10 @@ PERIOD = benches.PERIOD
 
 
 def write_stream(path, bits, vdd=1.2, first_edge=0.0):
-    """A bench flop output that changes just after each rising clock edge."""
-    rows = [(0.0, vdd * bits[0])]
+    """DOUT with bit k, decided at rising edge k, from just after falling edge k on."""
+    rows = [(0.0, 0.0)]
     for index, bit in enumerate(bits):
-        edge = first_edge + index * PERIOD
+        edge = first_edge + (index + 0.5) * PERIOD
         rows.append((edge + 0.1e-9, vdd * bit))
         rows.append((edge + PERIOD, vdd * bit))
     np.savetxt(path, np.array(rows))
@@ -35,12 +35,26 @@ def window(ones):
 @pytest.mark.parametrize("early, late, error", [(154, 160, 0.0), (160, 154, 6 / 256)])
 def test_wake_windows_in_either_order(tmp_path, early, late, error):
     path = tmp_path / "stream.txt"
-    write_stream(path, np.concatenate([[0], wake_bits(1e-6, window(early), window(late))]))
+    write_stream(path, wake_bits(1e-6, window(early), window(late)))
     figures = benches.wake_figures(path, 1e-6, 0.0, 0.6)
     assert figures["density_first"] == pytest.approx(early / 256)
     assert figures["density_second"] == pytest.approx(late / 256)
     assert figures["density_step"] == pytest.approx(6 / 256)
     assert figures["density_error"] == pytest.approx(error)
+
+
+def test_decided_bit_is_read_at_the_next_rising_edge(tmp_path):
+    # DOUT holds bit k only within a quarter clock of rising edge k + 1 and the
+    # inverse of bit k in between, so a read half a clock early or late is wrong
+    bits = np.array([1, 0, 0, 1, 1, 1, 0, 1])
+    time = np.arange(0.0, (bits.size + 1) * PERIOD, PERIOD / 200)
+    position = time / PERIOD - 1
+    index = np.clip(np.round(position).astype(int), 0, bits.size - 1)
+    near = np.abs(position - np.round(position)) < 0.25
+    level = np.where(near, bits[index], 1 - bits[index])
+    np.savetxt(tmp_path / "stream.txt", np.column_stack([time, 1.2 * level]))
+    read = benches.decided_bits(tmp_path / "stream.txt", 0.0, 0, bits.size, 0.6)
+    assert list(read) == list(bits)
 
 
 def test_wake_stream_too_short_fails(tmp_path):
@@ -52,7 +66,7 @@ def test_wake_stream_too_short_fails(tmp_path):
 
 def write_loop_run(directory, input_v, clocks=56):
     bits, times, first, second = continuous_loop(input_v, clocks)
-    write_stream(directory / "stream.txt", np.concatenate([[0], bits]))
+    write_stream(directory / "stream.txt", bits)
     np.savetxt(directory / "state.txt", np.column_stack([times, first, times, second]))
     return directory / "stream.txt", directory / "state.txt"
 
@@ -109,7 +123,7 @@ def test_typ_sinad_of_a_modulated_sine(tmp_path):
     path = tmp_path / "stream.txt"
     clocks = np.arange(560)
     write_stream(path, second_order_stream(0.5 * np.sin(2 * np.pi * clocks / 512)))
-    figures = benches.typ_figures(path, 32.5 * PERIOD, 512, 1 / 512, 16, 0.6)
+    figures = benches.typ_figures(path, 33 * PERIOD, 512, 1 / 512, 16, 0.6)
     assert figures["sine_sinad_db"] > 35
 
 
@@ -137,8 +151,7 @@ def test_command_fails_without_run_folder_or_data(tmp_path, monkeypatch, capsys)
 
 
 def test_command_prints_figures(tmp_path, capsys):
-    write_stream(tmp_path / "stream.txt",
-                 np.concatenate([[0], wake_bits(1e-6, window(160), window(160))]))
+    write_stream(tmp_path / "stream.txt", wake_bits(1e-6, window(160), window(160)))
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 57.6\n")
     assert main(["wake", "--vdd", "1.2", "--dir", str(tmp_path), "--clock-count", "576"]) == 0
     out = capsys.readouterr().out
@@ -148,7 +161,7 @@ def test_command_prints_figures(tmp_path, capsys):
 
 def overload_run(directory, after):
     bits = np.concatenate([np.ones(200, dtype=int), after])
-    write_stream(directory / "stream.txt", np.concatenate([[0], bits]))
+    write_stream(directory / "stream.txt", bits)
     times = np.linspace(0.0, (bits.size + 1) * PERIOD, 50)
     first = np.where(times < 100 * PERIOD, 0.4, -0.9)
     np.savetxt(directory / "state.txt", np.column_stack([times, first, times, 0.5 * first]))
