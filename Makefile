@@ -75,11 +75,12 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration, then the open items
-# Three quarters of the cores, because the agree bench runs three transistor decks
-# under one job. With five to eight ngspice runs at once on this 8-core machine,
-# a Newton iteration of typ took 4.5 ms of CPU against 2.9 ms alone.
+# Seven jobs on eight cores (two on two): the agree bench runs three transistor
+# decks under one job, and it, typ and the five wake runs, the longest, start
+# together at the head of signoff/ishwake.toml, so nine ngspice runs share eight
+# cores for their first quarter of an hour.
 check: extract test
-	set -e; jobs=$$(( $$(nproc) - $$(nproc) / 4 )); \
+	set -e; jobs=$$(( $$(nproc) - $$(nproc) / 8 )); \
 	for config in $(SIGNOFF_CONFIGS); do signoff run -j $$jobs $$config; done
 	@echo "== signoff/pending"; cat signoff/pending
 

@@ -47,8 +47,11 @@ def simulate(top, sources, names):
     image = BUILD / f"{top}.vvp"
     image.unlink(missing_ok=True)
 
+    # each source's folder is searched for the files it includes
+    folders = sorted({str(source.parent) for source in sources})
     build = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), "-s", top] + [str(s) for s in sources],
+        ["iverilog", "-g2012", "-o", str(image), "-s", top]
+        + [f"-I{folder}" for folder in folders] + [str(s) for s in sources],
         capture_output=True, text=True)
     sys.stderr.write(build.stderr)
     if build.returncode != 0 or not image.is_file():

@@ -16,6 +16,8 @@ from .stream import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "ishwake_drive.sv", ROOT / "model" / "ishwake_model.sv")
+# included by both sources, so part of what the cached build depends on
+INCLUDES = (ROOT / "model" / "plusarg.svh",)
 TOP = "ishwake_drive"
 
 REAL_PARAMETERS = (
@@ -104,7 +106,7 @@ def build(cache=ROOT / "build" / "model_cache"):
     shared cache under a lock and the others wait for it and take its binary.
     """
     digest = hashlib.sha256()
-    for source in SOURCES:
+    for source in SOURCES + INCLUDES:
         try:
             digest.update(source.read_bytes())
         except OSError as error:
@@ -130,7 +132,8 @@ def built_binary(objects, fingerprint):
     objects.mkdir(parents=True)
     optimize = f"OPT_FAST={VERILATOR_OPTIMIZE} OPT_SLOW={VERILATOR_OPTIMIZE} OPT_GLOBAL={VERILATOR_OPTIMIZE}"
     command = ["verilator", "--binary", "--no-sched-zero-delay", "--top-module", TOP,
-               "-MAKEFLAGS", optimize, "-Mdir", str(objects)] + [str(source) for source in SOURCES]
+               "-MAKEFLAGS", optimize, "-Mdir", str(objects), f"-I{ROOT / 'model'}"]
+    command += [str(source) for source in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     (objects / "build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not binary.is_file():

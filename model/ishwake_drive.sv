@@ -32,13 +32,7 @@ module ishwake_drive;
       .dout(dout)
   );
 
-  function automatic real plusarg(input string name, input real fallback);
-    string text;
-    real value;
-    if (!$value$plusargs({name, "=%s"}, text)) return fallback;
-    if ($sscanf(text, "%f", value) != 1) $fatal(1, "ishwake_drive: +%s=%s is not a number", name, text);
-    return value;
-  endfunction
+  `include "plusarg.svh"
 
   // Clock n's input is set at its falling edge, the middle of the period that
   // the model integrates at the next rising edge.

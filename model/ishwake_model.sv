@@ -179,15 +179,7 @@ module ishwake_model (
     return radius * $cos(angle);
   endfunction
 
-  // Read a real plusarg. A plusarg that is present but fails to parse stops
-  // the run, because a silent default would pass for a measured figure.
-  function automatic real plusarg(input string name, input real fallback);
-    string text;
-    real value;
-    if (!$value$plusargs({name, "=%s"}, text)) return fallback;
-    if ($sscanf(text, "%f", value) != 1) $fatal(1, "ishwake_model: +%s=%s is not a number", name, text);
-    return value;
-  endfunction
+  `include "plusarg.svh"
 
   // second integrator response to a unit DAC2 step, read as the ota2_step bench
   // reads it: slope around T/2 and the step at T/2 less that slope

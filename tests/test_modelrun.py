@@ -278,7 +278,8 @@ def test_icarus_and_verilator_give_the_same_stream(tmp_path):
                                  settle_clocks=0, tag="icarus_pair")
     binary = tmp_path / "drive.vvp"
     sources = [str(source) for source in modelrun.SOURCES]
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources, check=True)
+    include = f"-I{modelrun.INCLUDES[0].parent}"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), include] + sources, check=True)
     stream = tmp_path / "stream.txt"
     arguments = modelrun.plusargs(noisy) + [
         "+clocks=2048", "+settle_clocks=0",
@@ -295,3 +296,11 @@ def test_clipped_integrator_stops_at_its_range_and_the_loop_recovers():
     assert figures["int1_peak_v"] == 0.3
     assert figures["int2_peak_v"] < 1.0
     assert 40.0 < modelrun.sndr_db(bits, 101, 512) < 70.0
+
+
+def test_a_plusarg_that_is_not_a_number_stops_the_model(tmp_path):
+    binary = modelrun.build()
+    run = subprocess.run([str(binary), "+clocks=16", "+rin_ohm=ten", f"+stream={tmp_path / 's'}"],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "+rin_ohm=ten is not a number" in run.stdout + run.stderr
