@@ -75,12 +75,14 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration, then the open items
-# Seven jobs on eight cores (two on two): the agree bench runs three transistor
-# decks under one job, and it, typ and the five wake runs, the longest, start
-# together at the head of signoff/ishwake.toml, so nine ngspice runs share eight
-# cores for their first quarter of an hour.
+# Three quarters of the cores, because the agree bench runs three transistor decks
+# under one job. With five to eight ngspice runs at once on this 8-core machine,
+# a Newton iteration of typ took 4.5 ms of CPU against 2.9 ms alone. Seven jobs
+# (the CI run at 17e3d9f) took 14 % more CPU seconds and 3 minutes longer, since
+# signoff starts the benches in the order of the specification's rows and the
+# agree bench still started after the wake, typ and offset runs.
 check: extract test
-	set -e; jobs=$$(( $$(nproc) - $$(nproc) / 8 )); \
+	set -e; jobs=$$(( $$(nproc) - $$(nproc) / 4 )); \
 	for config in $(SIGNOFF_CONFIGS); do signoff run -j $$jobs $$config; done
 	@echo "== signoff/pending"; cat signoff/pending
 

@@ -124,14 +124,17 @@ Operating conditions
      - 10 uA at tt, tracking 1/R of rppd; its noise in band must stay near
        1.1 pA/rtHz at ss_125, which DAC1's noise estimate assumes
    * - DOUT load
-     - one kit flop (sg13g2_dfrbp_1) on the rising edge
+     - 2 fF, the D pin of a kit flop (sg13g2_dfrbp_1); the benches read DOUT at
+       each rising edge, where that flop samples it
 
 Performance
 -----------
 
 Every figure below comes from one sign-off run, ``make check`` through the CI
-script on a clean clone of commit e5fa6e7 (the report is
-build/signoff/ishwake/report.json), unless a row names another run. The
+script on a clean clone of commit ee2a800 (the report is
+build/signoff/ishwake/report.json), unless a row names another run. A second
+clean-clone run at 17e3d9f gave every figure of the specification's table
+again to the last digit. The
 whole-modulator rows simulate every block as transistors, with OTA1 as drawn
 (Magic's extraction of its layout, reduced by layout/merge.py) and the other
 blocks as schematics with estimated wire capacitance. The model rows come from
@@ -151,21 +154,21 @@ margin is the distance from the worst figure to the limit.
      - Source
    * - wake: density step between the windows from 2 us after PD falls, +0.25 FS
      - <= 0.02
-     - 0.0039
-     - all
-     - 0.016
+     - 0.0078
+     - tt, ff_m40
+     - 0.012
      - transistors, OTA1 extracted
    * - function_every_corner: second window against 0.625
      - <= 0.03
-     - 0.0039
-     - ss_125
-     - 0.026
+     - 0.0078
+     - ff_m40
+     - 0.022
      - transistors, OTA1 extracted
    * - function_typical: sine-fit SINAD, -6 dBFS, 512 clocks
      - >= 30 dB
-     - 42.97 dB
+     - 39.08 dB
      - tt
-     - 12.97 dB
+     - 9.08 dB
      - transistors, OTA1 extracted
    * - active_power
      - <= 2.0 mW
@@ -175,15 +178,15 @@ margin is the distance from the worst figure to the limit.
      - transistors, OTA1 extracted
    * - powerdown_current
      - <= 10 uA
-     - 2.47 uA
+     - 2.51 uA
      - ff_125
-     - 7.53 uA
+     - 7.49 uA
      - transistors, OTA1 extracted
    * - offset: mean +/- 3 sigma, 20 samples
      - <= 12 mV
-     - -3.70 to +2.73 mV
+     - -3.72 to +2.74 mV
      - tt
-     - 8.30 mV
+     - 8.28 mV
      - transistors with mismatch
    * - ota1_phase_margin
      - >= 55 deg
@@ -223,9 +226,9 @@ margin is the distance from the worst figure to the limit.
      - model, parameters from the corner's block runs
    * - model_agreement: 512-clock density at -0.5, 0, +0.5 FS
      - <= 0.02
-     - 0.0039
+     - 0.0020
      - tt
-     - 0.016
+     - 0.018
      - transistors against the model
    * - logic_bench: failures
      - 0
@@ -535,9 +538,11 @@ length (spec:sndr), the test counter's window one clock short
 (spec:logic_bench), and OTA1's missing via (in OTA1's configuration).
 
 Run by hand and recorded in the README: make overload at ff_m40, make crossed
-at nine crossed corners, and make spectrum at tt and ss_125. At ss_125 the
-transistors' in-band floor lies 5.6 dB above the model's, for a cause not yet
-found.
+at nine crossed corners, and make spectrum at tt and ss_125. The overload and
+spectrum transistor runs predate the whole-modulator harness of ee2a800 (1 ns
+step, KLU, DOUT read at the rising edge) and were not run again with it. At
+ss_125 the transistors' in-band floor lies 5.6 dB above the model's, for a
+cause not yet found.
 
 Not run: a layout of any block but OTA1, so the other areas are estimates and
 their wiring is an estimate in the schematics; periodic noise, which ngspice

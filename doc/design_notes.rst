@@ -427,6 +427,51 @@ Offset from a short window
    error cancels. On an ideal continuous-time loop in the tests it resolves
    0.1 mV.
 
+Sign-off over 10,000 CPU seconds
+   The sign-off run at e5fa6e7 took 13,280 CPU seconds, about 12,400 of them
+   in the analyses of the 32 whole-modulator runs. perf on a 0.3 us offset run put 52 % of the
+   time in the PSP model's code, 15 % in the maths library it calls, 2.5 % in
+   the rppd model, 21 % in ngspice itself and 6 % in the C library. Each
+   clock took about 113 time points: some 57 within a nanosecond of the two
+   clock edges, where the switching sets the step, and two for each other
+   nanosecond at the 0.5 ns maximum step. Kept: KLU for the 2,000-equation
+   matrix; the bench's DOUT flop, 34 of the 378 PSP devices, replaced by its
+   D pin's load, with the stream read from DOUT at each rising edge; and a
+   1 ns maximum step, which leaves the edges alone and halves the points in
+   between (12 % fewer Newton iterations). Paired runs on this machine, whose
+   CPU times scatter by 10 % from run to run, gave about 3 % for KLU and 8 %
+   for the flop. The offsets of the 20 samples moved by at most 0.06 mV, and
+   the sign-off run at ee2a800 took 10,941 CPU seconds.
+   Tried and not kept: trapezoidal integration with a 2 ns step, 16 % fewer
+   iterations, stopped one of the 20 offset samples; chgtol raised from 1e-14
+   to 1e-13 C, 22 % fewer iterations, changed the ones of the 94 clocks after
+   PD falls at +0.25 FS from 56 to 71 (59 ideal), so it no longer follows the
+   wake-up faithfully; an 8 to 12-clock offset window moved single samples by
+   up to 1.7 mV against the 16 to 20-clock one. The clock fed straight into
+   the IP without the kit buffer took seven times the iterations. The run
+   stays over 10,000 CPU seconds.
+
+A stop reproduced with a tanh clock
+   With the bench clock made by a behavioural source, vddd/2 (1 + tanh(109
+   sin(2 pi 32 MHz t))), which has 100 ps edges and no breakpoints, an
+   offset run stopped with a time step too small at 186.5 ns, 1 ns before
+   the sixth rising edge. ngspice spent 1,414 Newton iterations on that time
+   point, cutting the step by eight each time down to 1.25e-21 s, and in a
+   similar deck an iteration limit of 100 (itl4) changed nothing. The node
+   it named, xref.line, was the first in its list after the supplies, the
+   bench's fixed reference voltage and that resistor's unused thermal node,
+   so the whole solution had stopped converging, not one node, and it did so
+   at every step size. The same deck stopped at other edges with the sparse
+   solver, with gmin at 1e-10 S or with default vntol and abstol, and ran
+   through with a 0.5 or 2 ns step or with trapezoidal integration. With the
+   bench's pulse source, whose breakpoints make ngspice start each clock edge
+   at a 10 ps step, the sign-off runs at ee2a800 and 17e3d9f had no stop in
+   their 64 whole-modulator runs, but the earlier harnesses show that small
+   changes bring such stops back. Every command
+   that runs a whole-modulator deck (benches/transient.py, benches/agree.py)
+   now reruns a stopped run once at half the maximum step and prints
+   fine_step_reruns; two stops in one run still fail it.
+
 Real-number model and test-mode logic
 -------------------------------------
 

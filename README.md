@@ -42,11 +42,9 @@ I2 Rz, which is the direct path that the delay needs, so no third DAC is used.
 | IBIAS | input | 10 uA at tt into the pin, a fixed voltage over an rppd resistor; pulled to VDDA inside the IP while PD is high |
 | DOUT | output | bitstream, changes after the falling CLK edge, low in power-down |
 
-The bias source must be quiet. The block and noise benches feed IBIAS from a
-transistor reference with 1.1 pA/rtHz in band at ss_125, and DAC1's noise
-estimate below assumes it. The whole-modulator benches, whose transients have
-no noise, feed it from a behavioural copy of the same rppd reference current
-(benches/harness.inc says why).
+The bias source must be quiet. Every bench feeds IBIAS from the same transistor
+reference (benches/reference.inc), with 1.1 pA/rtHz in band at ss_125, and
+DAC1's noise estimate below assumes it.
 
 A test-mode counter (rtl/ishwake_test.sv) sits beside the modulator on DOUT.
 doc/datasheet.rst gives its ports and the whole datasheet.
@@ -54,8 +52,11 @@ doc/datasheet.rst gives its ports and the whole datasheet.
 ## Results
 
 Every figure in this section comes from one sign-off run, `make check` through
-.ci/run on a clean clone of commit e5fa6e7 (report in
-build/signoff/ishwake/report.json), unless a run is named as made by hand. OTA1
+.ci/run on a clean clone of commit ee2a800 (report in
+build/signoff/ishwake/report.json), unless a run is named as made by hand. A
+second clean-clone run at 17e3d9f, which shares the model's plusarg reader
+between the model and its driver and ran signoff at seven jobs, gave every
+figure of the specification's table again to the last digit. OTA1
 runs as drawn: Magic's extraction of build/layout/ota1.gds, reduced by
 layout/merge.py. The other blocks are schematics with estimated wire capacitance,
 and the kit's standard cells carry the capacitance of their own layout. Rows on
@@ -64,19 +65,19 @@ simulations at the same corner.
 
 | row | limit | worst | at | margin | source |
 |---|---|---|---|---|---|
-| wake: density step between the windows from 2 us after PD falls, +0.25 FS | <= 0.02 | 0.0039 | all | 0.016 | transistors, OTA1 extracted |
-| function_every_corner: second window against 0.625 | <= 0.03 | 0.0039 | ss_125 | 0.026 | transistors, OTA1 extracted |
-| function_typical: sine-fit SINAD, -6 dBFS, 512 clocks | >= 30 dB | 42.97 dB | tt | 12.97 dB | transistors, OTA1 extracted |
+| wake: density step between the windows from 2 us after PD falls, +0.25 FS | <= 0.02 | 0.0078 | tt, ff_m40 | 0.012 | transistors, OTA1 extracted |
+| function_every_corner: second window against 0.625 | <= 0.03 | 0.0078 | ff_m40 | 0.022 | transistors, OTA1 extracted |
+| function_typical: sine-fit SINAD, -6 dBFS, 512 clocks | >= 30 dB | 39.08 dB | tt | 9.08 dB | transistors, OTA1 extracted |
 | active_power | <= 2.0 mW | 1.25 mW | tt | 0.75 mW | transistors, OTA1 extracted |
-| powerdown_current | <= 10 uA | 2.47 uA | ff_125 | 7.53 uA | transistors, OTA1 extracted |
-| offset: mean +/- 3 sigma, 20 samples | <= 12 mV | -3.70 to +2.73 mV | tt | 8.30 mV | transistors with mismatch |
+| powerdown_current | <= 10 uA | 2.51 uA | ff_125 | 7.49 uA | transistors, OTA1 extracted |
+| offset: mean +/- 3 sigma, 20 samples | <= 12 mV | -3.72 to +2.74 mV | tt | 8.28 mV | transistors with mismatch |
 | ota1_phase_margin | >= 55 deg | 57.5 deg | ff_m40 | 2.5 deg | OTA1 extracted, in its integrator |
 | ota1_cmfb_phase_margin | >= 45 deg | 120.8 deg | ss_125 | 75.8 deg | OTA1 extracted, in its integrator |
 | ota1_gain over +/-0.5 V out | >= 55 dB | 67.2 dB | ss_m40 | 12.2 dB | OTA1 extracted, R2 load |
 | ota2_phase_margin | >= 45 deg | 56.7 deg | ff_125 | 11.7 deg | schematic, in its integrator |
 | ota2_cmfb_phase_margin | >= 45 deg | 69.5 deg | ff_m40 | 24.5 deg | schematic, in its integrator |
 | sndr: -6 dBFS in 250 kHz, worst of three tones | >= 68 dB | 70.9 dB | ss_m40 | 2.9 dB | model, parameters from the corner's block runs |
-| model_agreement: 512-clock density at -0.5, 0, +0.5 FS | <= 0.02 | 0.0039 | tt | 0.016 | transistors against the model |
+| model_agreement: 512-clock density at -0.5, 0, +0.5 FS | <= 0.02 | 0.0020 | tt | 0.018 | transistors against the model |
 | logic_bench: failures | 0 | 0 | tt | met | Icarus, RTL around the model |
 | logic_checks: compared counts | >= 4 | 8 | tt | 4 | Icarus, RTL around the model |
 | logic_reset: unknown outputs after reset | 0 | 0 | tt | met | Icarus, RTL |
@@ -136,7 +137,7 @@ the model loses 8.5 dB, so the test can tell.
 
 The agree bench runs the transistors at -0.5, 0 and +0.5 FS for 512 clocks
 each, side by side, and the model at the same inputs with the same run's tt
-parameters: the densities are 0.2520, 0.5000 and 0.7461 on transistors against 0.2520, 0.5000 and 0.7500 in the model, 0.0039 apart at most (two counts in 512), with no run that had to be repeated at the finer step. The bench took 3,121 CPU seconds, block decks and model included.
+parameters: the densities are 0.2520, 0.5020 and 0.7480 on transistors against 0.2520, 0.5000 and 0.7500 in the model, 0.0020 apart at most (one count in 512), with no run that had to be repeated at the finer step. The bench took 2,800 CPU seconds, block decks and model included.
 
 `make spectrum` runs the whole modulator for 2,048 clocks with a -6 dBFS tone
 of 5 cycles (78.125 kHz) at tt and ss_125, and the model on the same tone,
@@ -160,9 +161,11 @@ model leaves out OTA slew and nonlinearity, DAC2's transition charge and the
 comparator's decision time, and the difference stays open in signoff/pending.
 The bins that the SNDR counts as the third and fourth harmonics (14 to 16) sit
 at the band edge, where the shaped quantization noise rises, and they set the
-SNDR of the transistor records. The tt transistor record was run by hand with a
-1 ns step and the transistor reference, before the harness reached its final
-settings. The ss_125 record ran with the final harness after three earlier
+SNDR of the transistor records. Both transistor records predate the harness of
+ee2a800 (1 ns step, KLU, DOUT read at the rising edge in place of a bench flop)
+and were not run again with it. The tt record was run by hand with a 1 ns step
+and the transistor reference. The ss_125 record ran with the harness of e5fa6e7
+(0.5 ns step, a bench flop on DOUT) after three earlier
 attempts stopped with a time step too small: at 40.4 us on clk (1 ns step), at
 12.7 us on the bench reference's diode node (with its level shift made by a
 bench source), and at 64.3 us on the IBIAS pin (behavioural reference, gmin
@@ -187,14 +190,15 @@ The router reported 0 violations.
 
 The rows that name OTA1, on its schematic (`signoff sim signoff/ishwake.toml
 ota1_loop ota1_gain wake --schematic`, by hand at commit bba9333, whose circuits
-and benches are those of e5b02d5) and on its extraction (the sign-off run):
+and benches are those of e5b02d5, with the 0.5 ns harness and a bench flop) and
+on its extraction (the sign-off run at ee2a800, with the 1 ns harness):
 
 | corner | ota1_phase_margin (deg) | ota1_cmfb_phase_margin (deg) | wake density step |
 |---|---|---|---|
-| tt | 66.5 / 64.8 | 141.4 / 128.9 | 0 / 0.0039 |
-| ss_m40 | 69.3 / 67.4 | 141.5 / 129.2 | stopped / 0.0039 |
+| tt | 66.5 / 64.8 | 141.4 / 128.9 | 0 / 0.0078 |
+| ss_m40 | 69.3 / 67.4 | 141.5 / 129.2 | stopped / 0 |
 | ss_125 | 71.2 / 69.7 | 128.5 / 120.8 | 0.0039 / 0.0039 |
-| ff_m40 | 59.3 / 57.5 | 137.7 / 136.9 | 0.0039 / 0 |
+| ff_m40 | 59.3 / 57.5 | 137.7 / 136.9 | 0.0039 / 0.0078 |
 | ff_125 | 64.8 / 63.3 | 136.9 / 125.8 | 0.0039 / 0.0039 |
 
 Each cell reads schematic / extracted. ota1_gain at ss_m40 is 67.18 dB on the
@@ -217,7 +221,9 @@ fastest (k = 0.80), with 1.2 FS for 200 clocks and then +0.25 FS. At commit
 bba9333 the 64-clock density was back within 0.02 of 0.625 eight clocks after
 the step and read 0.625 afterwards. Both integrators peaked at 1.31 V
 differential, which puts each output within a few mV of a rail at 1.32 V, so
-both clipped and recovered. The run took 2.25 CPU seconds a clock.
+both clipped and recovered. The run took 2.25 CPU seconds a clock. It used the
+harness of that commit (0.5 ns step, a bench flop on DOUT) and was not run again
+with that of ee2a800.
 
 `make crossed` ran each block's shortest bench at nine crossed corners (slow
 transistors against low-R, low-C passives, fast ones against high, fast at
@@ -263,20 +269,25 @@ are those in signoff/pending.
 
 ## CI time
 
-CI runs `make check` through .ci/run. At commit e5fa6e7 on a clean clone with 8
-cores (signoff at -j 6), .ci/run took 48.6 minutes, of which make check took
-2,912 s, and 13,280 CPU seconds (user) with 68 s of system time, the layout,
+CI runs `make check` through .ci/run. At commit ee2a800 on a clean clone with 8
+cores (signoff at -j 6), .ci/run took 39.0 minutes, of which make check took
+2,338 s, and 10,941 CPU seconds (user) with 76 s of system time, the layout,
 the extraction, the tests and OTA1's own sign-off included. Its 32
-whole-modulator runs (wake, typ, offset, pd and the three agree runs) simulated
-5,690 clocks with no stop, at 1.9 to 2.7 CPU seconds a clock. The agree bench
-took 3,121 CPU seconds, each model bench 80 to 110 s of block decks and about
-5 s of model runs, the flow 215 s and the logic benches about 35 s. On 2 cores
-the run would take about 115 minutes, at the edge of the 120 minutes that CI
-allows. The sign-off is over the 10,000 CPU seconds it must stay under:
-signoff/pending records that and what was tried. A second clean-clone run at
-commit d297336, which only adds the CI script's checks for the logic and flow
-tools, gave the same verdicts in 53.5 minutes and 14,400 CPU seconds, with one
-make spectrum run on the machine beside it.
+whole-modulator runs (five wake, typ, 20 offset samples, pd and the three agree
+runs) simulated 5,690 clocks in 9,050 CPU seconds, at 1.32 to 2.29 CPU seconds
+a clock, with no stop and so no rerun. The agree bench took 2,800 CPU seconds
+and each model bench about 100 s of block decks and 6 s of model runs. On 2
+cores the run would take about 95 minutes, within the 120 minutes that CI
+allows. The sign-off is still over the 10,000 CPU seconds it must stay under,
+by 9 %, and over the 30 minutes on 8 cores that this implies: signoff starts
+the benches in the order of the specification's rows, so the agree bench's
+three transistor runs, 15 minutes of the wall time, start after the wake, typ
+and offset runs. signoff/pending records that and the four attempts. The
+previous run, at e5fa6e7 with a 0.5 ns step, the sparse solver and a kit flop on
+DOUT, took 13,280 CPU seconds and 48.6 minutes. A run at 17e3d9f with signoff
+at -j 7 took 12,471 CPU seconds and 42.2 minutes, so the Makefile stays at
+three quarters of the cores. CPU seconds on this machine scatter by 10 % or
+more from run to run with the load beside them.
 
 ## Repository
 
@@ -287,7 +298,7 @@ make spectrum run on the machine beside it.
 | model | the real-number SystemVerilog model and the top that drives it |
 | rtl | the test-mode counter |
 | flow | the test-mode counter's OpenROAD flow settings, constraints and timing script |
-| benches | ngspice decks, one a bench, the harness and reference they share, the command benches (model, agree, logic, flow) and the crossed corners |
+| benches | ngspice decks, one a bench, the harness and reference they share, the command that runs each whole-modulator deck (transient.py), the command benches (model, agree, logic, flow) and the crossed corners |
 | measure | Python measurements: bitstream density, sinc3 decimation, sine-fit SINAD, offset, overload, phase margin, spectra, the block parameters and the model runs |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest tests, the logic testbenches, their cases, and planted faults |
