@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.benches import decided_bits, print_figures  # noqa: E402
 from measure.blocks import (BENCHES, DeckRun, block_parameters, compose, inline,  # noqa: E402
-                            loop_scale, write_parameters)
+                            loop_scale, signoff_environment, write_parameters)
 from measure.modelrun import run_model  # noqa: E402
 from measure.stream import MeasurementError, ones_density  # noqa: E402
 
@@ -49,12 +49,13 @@ def finish(runs, tag, level, header, netlist):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder, header, netlist = signoff_environment()
         threshold = float(os.environ.get("SIGNOFF_VDDD") or os.environ["SIGNOFF_VDD"]) / 2
     except KeyError as missing:
         print(f"agree: {missing} is not set", file=sys.stderr)
+        return 1
+    except MeasurementError as error:
+        print(f"agree: {error}", file=sys.stderr)
         return 1
     runs = {}
     try:

@@ -8,7 +8,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.benches import print_figures  # noqa: E402
-from measure.blocks import block_parameters, loop_scale, write_parameters  # noqa: E402
+from measure.blocks import (block_parameters, loop_scale, signoff_environment,  # noqa: E402
+                            write_parameters)
 from measure.spectrum import tone_spectrum  # noqa: E402
 from measure.stream import MeasurementError  # noqa: E402
 
@@ -34,11 +35,9 @@ def main(argv=None):
                         help="the transistors' long record instead of the sign-off figures")
     arguments = parser.parse_args(argv)
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
+        folder, header, netlist = signoff_environment()
+    except MeasurementError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 1
     try:
         parameters = block_parameters(folder, header, netlist)

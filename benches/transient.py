@@ -18,7 +18,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.__main__ import main as measure_main  # noqa: E402
 from measure.benches import print_figures  # noqa: E402
-from measure.blocks import DeckRun, compose, figures_of, inline, need  # noqa: E402
+from measure.blocks import (DeckRun, compose, figures_of, inline, need,  # noqa: E402
+                            signoff_environment)
 from measure.stream import MeasurementError  # noqa: E402
 
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\d*\.?\d+)n\s*$")
@@ -68,13 +69,7 @@ def main(argv=None):
         return 1
     deck, measure_arguments = argv[0], argv[1:]
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"transient: {missing} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist = signoff_environment()
         lines = inline(deck)
         fine_step(lines)
         names = echoed_names(lines)

@@ -59,6 +59,15 @@ def inline(path, seen=()):
     return lines
 
 
+def signoff_environment():
+    """The run folder, corner header and cell netlist that signoff gives a command."""
+    try:
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise MeasurementError(f"{missing} is not set") from None
+
+
 def compose(body_lines, title, header, netlist):
     """A runnable deck: title, the corner's header and cells, then the body."""
     return "\n".join([title, f".include {header}", f".include {netlist}", *body_lines, ""])
