@@ -441,7 +441,12 @@ Sign-off over 10,000 CPU seconds
    between (12 % fewer Newton iterations). Paired runs on this machine, whose
    CPU times scatter by 10 % from run to run, gave about 3 % for KLU and 8 %
    for the flop. The offsets of the 20 samples moved by at most 0.06 mV, and
-   the sign-off run at ee2a800 took 10,941 CPU seconds.
+   the sign-off run at ee2a800 took 10,941 CPU seconds. typ's SINAD fell from
+   42.97 to 39.08 dB; the same deck at a 0.5 ns step gave 40.01 dB (by hand),
+   and moving the record's first sample by up to two clocks moves either
+   figure by 1 to 2 dB. The streams part after clock 27, so the rest of the
+   difference is the record's bit pattern, which 32 decimated samples leave
+   coarse.
    Tried and not kept: trapezoidal integration with a 2 ns step, 16 % fewer
    iterations, stopped one of the 20 offset samples; chgtol raised from 1e-14
    to 1e-13 C, 22 % fewer iterations, changed the ones of the 94 clocks after

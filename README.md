@@ -90,6 +90,13 @@ simulations at the same corner.
 | sndr_stretch | >= 72 dB | 62.4 dB | ff_m40 | -9.6 dB (missed at every corner, 71.3 at tt) | model |
 | msa_stretch: largest stable sine | >= -2 dBFS | -2.5 dBFS | ff_125 | -0.5 dB (missed at ff_125 only) | model |
 
+The typ SINAD read 42.97 dB in the run at e5fa6e7, with a 0.5 ns step and a
+kit flop on DOUT. The same deck with the present harness at a 0.5 ns step gave
+40.01 dB (by hand), and moving the first sample by up to two clocks moves each
+record's figure by 1 to 2 dB, so the difference is mostly the record's bit
+pattern, which parts from the earlier one after clock 27 (design notes,
+Benches).
+
 The sign-off verdict is `SIGNOFF PASS`. Every row of the specification is met, and the stretch rows, which gate nothing, are missed: the model reaches 71.3 dB at tt and 62.4 to 63.2 dB at the fast corners against 72 dB, and its MSA is -2.5 dBFS at ff_125. signoff/pending lists them with the CPU time and the time-step stops. OTA1's own configuration also gives `SIGNOFF PASS`, and the run caught all five planted faults (three in this configuration, two in OTA1's).
 
 The project's own configuration adds rows on the loop coefficients that the model
