@@ -429,9 +429,10 @@ Offset from a short window
 
 Sign-off over 10,000 CPU seconds
    The sign-off run at e5fa6e7 took 13,280 CPU seconds, about 12,400 of them
-   in the analyses of the 32 whole-modulator runs. perf on a 0.3 us offset run put 52 % of the
-   time in the PSP model's code, 15 % in the maths library it calls, 2.5 % in
-   the rppd model, 21 % in ngspice itself and 6 % in the C library. Each
+   in the analyses of the 30 whole-modulator runs. perf on a 0.3 us offset
+   run put 52 % of the time in the PSP model's code, 15 % in the maths
+   library it calls, 2.5 % in the rppd model, 21 % in ngspice itself and 6 %
+   in the C library. Each
    clock took about 113 time points: some 57 within a nanosecond of the two
    clock edges, where the switching sets the step, and two for each other
    nanosecond at the 0.5 ns maximum step. Kept: KLU for the 2,000-equation
@@ -471,7 +472,7 @@ A stop reproduced with a tanh clock
    through with a 0.5 or 2 ns step or with trapezoidal integration. With the
    bench's pulse source, whose breakpoints make ngspice start each clock edge
    at a 10 ps step, the sign-off runs at ee2a800 and 17e3d9f had no stop in
-   their 64 whole-modulator runs, but the earlier harnesses show that small
+   their 60 whole-modulator runs, but the earlier harnesses show that small
    changes bring such stops back. Every command
    that runs a whole-modulator deck (benches/transient.py, benches/agree.py)
    now reruns a stopped run once at half the maximum step and prints

@@ -214,7 +214,7 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
        gives the sign-off run's CPU seconds and the CI time. At commit
        e5fa6e7, with the model, agree, logic and flow benches, make check
        took 48.6 minutes on 8 cores and 13,280 CPU seconds, with no stop in
-       its 32 whole-modulator runs, at 1.9 to 2.7 CPU seconds a clock. A
+       its 30 whole-modulator runs, at 1.9 to 2.7 CPU seconds a clock. A
        2 ns step and looser tolerances each saved a fifth or more and each
        brought stops back. At commit ee2a800, with KLU, a 1 ns step, a rerun
        at 0.5 ns for a run that stops and DOUT read at the rising edge in

@@ -279,7 +279,7 @@ are those in signoff/pending.
 CI runs `make check` through .ci/run. At commit ee2a800 on a clean clone with 8
 cores (signoff at -j 6), .ci/run took 39.0 minutes, of which make check took
 2,338 s, and 10,941 CPU seconds (user) with 76 s of system time, the layout,
-the extraction, the tests and OTA1's own sign-off included. Its 32
+the extraction, the tests and OTA1's own sign-off included. Its 30
 whole-modulator runs (five wake, typ, 20 offset samples, pd and the three agree
 runs) simulated 5,690 clocks in 9,050 CPU seconds, at 1.32 to 2.29 CPU seconds
 a clock, with no stop and so no rerun. The agree bench took 2,800 CPU seconds
