@@ -7,8 +7,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.benches import decided_bits, print_figures  # noqa: E402
-from measure.blocks import (BENCHES, DeckRun, block_parameters, compose, inline,  # noqa: E402
-                            loop_scale, signoff_environment, write_parameters)
+from measure.blocks import (BENCHES, DeckRun, block_parameters, compose, fine_step,  # noqa: E402
+                            inline, loop_scale, signoff_environment, write_parameters)
 from measure.modelrun import run_model  # noqa: E402
 from measure.stream import MeasurementError, ones_density  # noqa: E402
 
@@ -19,7 +19,6 @@ SIMULATED_CLOCKS = 523
 
 
 TRAN = "tran 1n 16.35u 0 1n"
-FINE_TRAN = "tran 1n 16.35u 0 0.5n"
 
 
 def transistor_deck(level, header, netlist, fine=False):
@@ -28,7 +27,7 @@ def transistor_deck(level, header, netlist, fine=False):
         raise MeasurementError(f"agree.sp no longer holds '.param level=0' and '{TRAN}'")
     lines = [f".param level={level}" if line == ".param level=0" else line for line in lines]
     if fine:
-        lines = [FINE_TRAN if line == TRAN else line for line in lines]
+        lines = fine_step(lines)
     return compose(lines[1:], lines[0], header, netlist)
 
 

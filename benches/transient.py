@@ -18,25 +18,12 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.__main__ import main as measure_main  # noqa: E402
 from measure.benches import print_figures  # noqa: E402
-from measure.blocks import (DeckRun, compose, figures_of, inline, need,  # noqa: E402
-                            signoff_environment)
+from measure.blocks import (DeckRun, compose, figures_of, fine_step, inline,  # noqa: E402
+                            need, signoff_environment)
 from measure.stream import MeasurementError  # noqa: E402
 
-TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\d*\.?\d+)n\s*$")
 ECHOED = re.compile(r'^echo\s+"([a-z][a-z0-9_]*)\s*=\s*\$&')
 RUN_FILES = ("sp", "log", "err")
-
-
-def fine_step(lines):
-    """The deck's lines with the maximum step of its one transient halved."""
-    found = [index for index, line in enumerate(lines) if TRAN.match(line)]
-    if len(found) != 1:
-        raise MeasurementError(f"the deck holds {len(found)} transients with a maximum "
-                               "step in ns, where one is needed")
-    index = found[0]
-    step, stop, start, most = TRAN.match(lines[index]).groups()
-    halved = f"tran {step} {stop} {start} {float(most) / 2:g}n"
-    return lines[:index] + [halved] + lines[index + 1:]
 
 
 def echoed_names(lines):

@@ -68,6 +68,21 @@ def signoff_environment():
         raise MeasurementError(f"{missing} is not set") from None
 
 
+TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\d*\.?\d+)n\s*$")
+
+
+def fine_step(lines):
+    """A deck's lines with the maximum step of its one transient halved."""
+    found = [index for index, line in enumerate(lines) if TRAN.match(line)]
+    if len(found) != 1:
+        raise MeasurementError(f"the deck holds {len(found)} transients with a maximum "
+                               "step in ns, where one is needed")
+    index = found[0]
+    step, stop, start, most = TRAN.match(lines[index]).groups()
+    halved = f"tran {step} {stop} {start} {float(most) / 2:g}n"
+    return lines[:index] + [halved] + lines[index + 1:]
+
+
 def compose(body_lines, title, header, netlist):
     """A runnable deck: title, the corner's header and cells, then the body."""
     return "\n".join([title, f".include {header}", f".include {netlist}", *body_lines, ""])
