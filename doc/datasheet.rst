@@ -132,9 +132,9 @@ Performance
 
 Every figure below comes from one sign-off run, ``make check`` through the CI
 script on a clean clone of commit ee2a800 (the report is
-build/signoff/ishwake/report.json), unless a row names another run. A second
-clean-clone run at 17e3d9f gave every figure of the specification's table
-again to the last digit. The
+build/signoff/ishwake/report.json), unless a row names another run. Two later
+clean-clone runs, at 17e3d9f and fb7c4f0, gave every figure of the
+specification's table again to the last digit. The
 whole-modulator rows simulate every block as transistors, with OTA1 as drawn
 (Magic's extraction of its layout, reduced by layout/merge.py) and the other
 blocks as schematics with estimated wire capacitance. The model rows come from

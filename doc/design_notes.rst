@@ -454,8 +454,13 @@ Sign-off over 10,000 CPU seconds
    PD falls at +0.25 FS from 56 to 71 (59 ideal), so it no longer follows the
    wake-up faithfully; an 8 to 12-clock offset window moved single samples by
    up to 1.7 mV against the 16 to 20-clock one. The clock fed straight into
-   the IP without the kit buffer took seven times the iterations. The run
-   stays over 10,000 CPU seconds.
+   the IP without the kit buffer took seven times the iterations. Putting
+   the agree bench first in signoff/ishwake.toml and running seven jobs
+   (17e3d9f) did not start it sooner, since signoff starts the benches in the
+   order of the specification's rows, and took 12,471 CPU seconds; both were
+   undone. The run stays over 10,000 CPU seconds: the last clean-clone run,
+   at fb7c4f0 with ee2a800's decks, took 12,557, as this machine's CPU
+   seconds scatter by up to 18 % with its host's load.
 
 A stop reproduced with a tanh clock
    With the bench clock made by a behavioural source, vddd/2 (1 + tanh(109
@@ -471,9 +476,9 @@ A stop reproduced with a tanh clock
    solver, with gmin at 1e-10 S or with default vntol and abstol, and ran
    through with a 0.5 or 2 ns step or with trapezoidal integration. With the
    bench's pulse source, whose breakpoints make ngspice start each clock edge
-   at a 10 ps step, the sign-off runs at ee2a800 and 17e3d9f had no stop in
-   their 60 whole-modulator runs, but the earlier harnesses show that small
-   changes bring such stops back. Every command
+   at a 10 ps step, the sign-off runs at ee2a800, 17e3d9f and
+   fb7c4f0 had no stop in their 90 whole-modulator runs, but the earlier
+   harnesses show that small changes bring such stops back. Every command
    that runs a whole-modulator deck (benches/transient.py, benches/agree.py)
    now reruns a stopped run once at half the maximum step and prints
    fine_step_reruns; two stops in one run still fail it.

@@ -219,9 +219,10 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
        brought stops back. At commit ee2a800, with KLU, a 1 ns step, a rerun
        at 0.5 ns for a run that stops and DOUT read at the rising edge in
        place of the bench flop, make check took 39.0 minutes and 10,941 CPU
-       seconds, at 1.32 to 2.29 CPU seconds a clock, with no stop. The
-       10,000 CPU seconds are still missed, by 9 %, and stand in
-       signoff/pending with the four attempts.
+       seconds, at 1.32 to 2.29 CPU seconds a clock, with no stop; the last
+       clean-clone run, at fb7c4f0 with the same decks, took 46.1 minutes and
+       12,557 CPU seconds. The 10,000 CPU seconds are still missed and stand
+       in signoff/pending with the four attempts.
    * - L7
      - typ and offset set only the four integrator outputs, so with the bit
        at a rail C1 and C2 started charged.

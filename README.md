@@ -53,10 +53,10 @@ doc/datasheet.rst gives its ports and the whole datasheet.
 
 Every figure in this section comes from one sign-off run, `make check` through
 .ci/run on a clean clone of commit ee2a800 (report in
-build/signoff/ishwake/report.json), unless a run is named as made by hand. A
-second clean-clone run at 17e3d9f, which shares the model's plusarg reader
-between the model and its driver and ran signoff at seven jobs, gave every
-figure of the specification's table again to the last digit. OTA1
+build/signoff/ishwake/report.json), unless a run is named as made by hand. Two
+later clean-clone runs, at 17e3d9f (signoff at seven jobs) and at fb7c4f0 (the
+last code change), gave every figure of the specification's table again to the
+last digit. OTA1
 runs as drawn: Magic's extraction of build/layout/ota1.gds, reduced by
 layout/merge.py. The other blocks are schematics with estimated wire capacitance,
 and the kit's standard cells carry the capacitance of their own layout. Rows on
@@ -276,25 +276,34 @@ are those in signoff/pending.
 
 ## CI time
 
-CI runs `make check` through .ci/run. At commit ee2a800 on a clean clone with 8
+CI runs `make check` through .ci/run. The last clean-clone run, at commit
+fb7c4f0 with an empty HOME on 8 cores (signoff at -j 6), passed in 46.1
+minutes, of which make check took 2,763 s, and took 12,557 CPU seconds (user)
+with 92 s of system time. Its 30 whole-modulator runs took about 10,600 CPU seconds,
+at 1.75 to 2.43 CPU seconds a clock, with no stop and no rerun. On 2 cores that
+run would take about 108 minutes, within the 120 minutes that CI allows but
+close to them. Its whole-modulator decks are those of the run at ee2a800 below,
+which took 18 % less CPU time for the same decks: CPU seconds on this machine
+scatter that much with what else its host runs.
+
+At commit ee2a800 on a clean clone with 8
 cores (signoff at -j 6), .ci/run took 39.0 minutes, of which make check took
 2,338 s, and 10,941 CPU seconds (user) with 76 s of system time, the layout,
 the extraction, the tests and OTA1's own sign-off included. Its 30
 whole-modulator runs (five wake, typ, 20 offset samples, pd and the three agree
 runs) simulated 5,690 clocks in 9,050 CPU seconds, at 1.32 to 2.29 CPU seconds
 a clock, with no stop and so no rerun. The agree bench took 2,800 CPU seconds
-and each model bench about 100 s of block decks and 6 s of model runs. On 2
-cores the run would take about 95 minutes, within the 120 minutes that CI
-allows. The sign-off is still over the 10,000 CPU seconds it must stay under,
-by 9 %, and over the 30 minutes on 8 cores that this implies: signoff starts
+and each model bench about 100 s of block decks and 6 s of model runs. That is
+the best total so far. The sign-off is over the 10,000 CPU seconds it must stay
+under, by 9 % at best and 26 % in the last run, and over the 30 minutes on 8
+cores that this implies: signoff starts
 the benches in the order of the specification's rows, so the agree bench's
 three transistor runs, 15 minutes of the wall time, start after the wake, typ
 and offset runs. signoff/pending records that and the four attempts. The
 previous run, at e5fa6e7 with a 0.5 ns step, the sparse solver and a kit flop on
 DOUT, took 13,280 CPU seconds and 48.6 minutes. A run at 17e3d9f with signoff
 at -j 7 took 12,471 CPU seconds and 42.2 minutes, so the Makefile stays at
-three quarters of the cores. CPU seconds on this machine scatter by 10 % or
-more from run to run with the load beside them.
+three quarters of the cores.
 
 ## Repository
 
