@@ -29,11 +29,12 @@ Iin vdda in_own 50u
 Vownp ownp 0 {vdd/2}
 Vownn ownn 0 {vdd/2}
 
-* 10 kOhm transresistance refers the differential output current to the input
-Hp sensep 0 Vop 10k
-Hn sensen 0 Von 10k
-Hop ownsensep 0 Vownp 10k
-Hon ownsensen 0 Vownn 10k
+* differential output current, in amperes as volts; the control block refers it
+* to the input through Rin,total at this corner
+Hp sensep 0 Vop 1
+Hn sensen 0 Von 1
+Hop ownsensep 0 Vownp 1
+Hon ownsensen 0 Vownn 1
 
 * first integrator on the same bias block, 1 kOhm source per side, Rg returned
 * to a quiet VDDA/2 as OTA2's outputs are in the loop
@@ -48,7 +49,9 @@ Xrefn vdda ibias_n reference
 Vpin ibias_n 0 0.55
 Hpin pinsense 0 Vpin 1
 
-* rppd against an ideal resistor of the same value, for thermal noise
+* Rin replica, the same rppd as the first integrator's input resistor: its value
+* plus the 1 kOhm source is Rin,total at this corner, and it is checked for
+* thermal noise against an ideal resistor
 Vrt rtest 0 0
 XRt rtest rtsense 0 rppd w=2u l=69.4u b=0
 Vrts rtsense 0 0
@@ -71,13 +74,16 @@ let dac1_current_ua = (i(vop) - i(von))/2*1e6
 echo "dac1_current_ua = $&dac1_current_ua"
 let rscale = sqrt(0.1/i(vrts)/9k)
 set rscale = "$&rscale"
+let rin_total_ohm = 0.1/abs(i(vrts)) + 1k
+echo "rin_total_ohm = $&rin_total_ohm"
+set rin_total = "$&rin_total_ohm"
 alter vrt dc = 0
 
 * DAC1 with its chain: spot densities, in band and 2 to 16 MHz, averaged in power
 noise v(sensep,sensen) Vd dec 20 1k 20meg
 setplot previous
 let f = frequency
-let s = onoise_spectrum^2
+let s = (onoise_spectrum*$rin_total)^2
 let n = length(f)
 let spots = vector(3)
 let spotf = vector(3)
@@ -133,7 +139,7 @@ set estimate = "$&dac1_estimate_nv"
 noise v(ownsensep,ownsensen) Vd dec 20 1k 250k
 setplot previous
 let f = frequency
-let s = onoise_spectrum^2
+let s = (onoise_spectrum*$rin_total)^2
 let n = length(f)
 let area = 0
 let k = 1

@@ -155,7 +155,7 @@ def drawn_device(text, element, file_name):
         raise MeasurementError(f"{file_name} has no {element}")
     words = match.group(3).split()
     model = next((word for word in words
-                  if "=" not in word and word.upper() not in ("VSSA", "VDDA")), None)
+                  if "=" not in word and word.upper() not in ("VSSA", "VDDA", "0")), None)
     if model is None:
         raise MeasurementError(f"{file_name}: {element} names no device")
     return model, " ".join(word for word in words if "=" in word)

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import pytest
 
@@ -68,3 +69,11 @@ def test_drawn_device_reads_model_and_sizes():
 def test_gain_sweep_that_no_longer_matches_fails():
     with pytest.raises(MeasurementError):
         widened_gain_sweep(["OTA1 gain", "let targets = vector(5)"], "ota1")
+
+
+def test_noise_bench_replica_is_the_drawn_input_resistor():
+    # dac_noise refers DAC1's current through this replica plus the 1 kOhm source
+    root = pathlib.Path(__file__).resolve().parents[1]
+    drawn = drawn_device((root / "circuits" / "int1.spice").read_text(), "XRINP", "int1")
+    replica = drawn_device((root / "benches" / "dac_noise.sp").read_text(), "XRt", "dac_noise")
+    assert replica == drawn
