@@ -276,6 +276,19 @@ def white_and_corner(spot_low, low_hz, spot_high, high_hz):
     return spot_high / math.sqrt(1.0 + corner / high_hz), corner
 
 
+def dac_noise_current(density_nv, rin_total_ohm):
+    """DAC1's differential current noise in A/rtHz from a density that dac_noise printed.
+
+    The bench prints I(OUTP) - I(OUTN) times its own Rin,total, and the model
+    takes that differential current, so we divide by the same resistance.
+    """
+    if not (math.isfinite(density_nv) and density_nv >= 0.0):
+        raise MeasurementError(f"DAC1 noise density {density_nv} nV/rtHz")
+    if not (math.isfinite(rin_total_ohm) and rin_total_ohm > 0.0):
+        raise MeasurementError(f"Rin,total of {rin_total_ohm} Ohm")
+    return density_nv * 1e-9 / rin_total_ohm
+
+
 def block_parameters(folder, header, netlist):
     """Every parameter of the model, from the block decks at the header's corner."""
     def run(name, lines, title):
@@ -334,14 +347,12 @@ def block_parameters(folder, header, netlist):
     title, lines = bench("dac_noise")
     found = figures_of(run("dac_noise", lines, title))
     spots = need(found, ["dac1_noise_100k_nv", "dac1_noise_1m_nv", "dac1_noise_16m_nv",
-                         "rin_ota1_noise_10k_nv", "rin_ota1_noise_top_nv",
+                         "rin_total_ohm", "rin_ota1_noise_10k_nv", "rin_ota1_noise_top_nv",
                          "rin_ota1_noise_top_hz"], "dac_noise")
-    # a DAC current step of delta reads at the input as 2 Rin delta
-    to_current = 1e-9 / (2.0 * parameters["rin_ohm"])
-    white, corner = white_and_corner(spots[3] * 1e-9, 1e4, spots[4] * 1e-9, spots[5])
-    parameters.update(dac1_noise_100k_a=spots[0] * to_current,
-                      dac1_noise_1m_a=spots[1] * to_current,
-                      dac1_noise_16m_a=spots[2] * to_current,
+    white, corner = white_and_corner(spots[4] * 1e-9, 1e4, spots[5] * 1e-9, spots[6])
+    parameters.update(dac1_noise_100k_a=dac_noise_current(spots[0], spots[3]),
+                      dac1_noise_1m_a=dac_noise_current(spots[1], spots[3]),
+                      dac1_noise_16m_a=dac_noise_current(spots[2], spots[3]),
                       noise_white_v=white, noise_corner_hz=corner)
 
     # The corners carry no mismatch, and the slicer bench decides +/-0.1 mV
