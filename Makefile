@@ -7,10 +7,12 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_m40 ss_125 ff_m40 ff_125
 CROSSED := ff_108_125 ss_bcs_m40 ss_bcs_125 ff_wcs_m40 ff_wcs_125 sf_m40 sf_125 fs_m40 fs_125
 BLOCK_BENCHES := dac_scale dac_isi ota1_loop ota1_gain ota2_loop ota2_step slicer
+MODEL_BINARY := build/model/Vishwake_drive
+MODEL_SOURCES := model/ishwake_drive.sv model/ishwake_model.sv model/plusarg.svh measure/modelrun.py
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout extract typ corners wake overload crossed model spectrum plots testmode test check pending
+.PHONY: setup verilate layout extract typ corners wake overload crossed model spectrum plots testmode test check pending
 
 setup: $(VENV)/.done
 
@@ -18,6 +20,13 @@ $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# The model's Verilator binary. Benches and tests only run it, and fail when it
+# is missing or older than its sources.
+verilate: $(MODEL_BINARY)
+
+$(MODEL_BINARY): $(MODEL_SOURCES) | $(VENV)/.done
+	$(PYTHON) -m measure.modelrun --compile
 
 # OTA1 drawn from the kit's device generators into build/layout/ota1.gds
 layout:
@@ -48,11 +57,11 @@ overload: setup extract
 	signoff sim signoff/ishwake.toml overload --corner ff_m40
 
 # real-number model at one corner, with its parameters from that corner's block decks
-model: setup extract
+model: setup verilate extract
 	signoff sim signoff/ishwake.toml model --corner $(CORNER)
 
 # transistors and model on one 2,048-clock record at tt and ss_125; not in CI
-spectrum: setup extract
+spectrum: setup verilate extract
 	signoff sim signoff/ishwake.toml spectrum spectrum_model --corner tt,ss_125 --out build/spectrum
 
 # each block's shortest bench at the crossed corners of benches/crossed.toml; not in CI.
@@ -71,7 +80,7 @@ plots: setup
 testmode: setup
 	signoff sim signoff/ishwake.toml logic flow
 
-test: setup
+test: setup verilate
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration, then the open items
@@ -81,7 +90,7 @@ test: setup
 # (the CI run at 17e3d9f) took 14 % more CPU seconds and 3 minutes longer, since
 # signoff starts the benches in the order of the specification's rows and the
 # agree bench still started after the wake, typ and offset runs.
-check: extract test
+check: verilate extract test
 	set -e; jobs=$$(( $$(nproc) - $$(nproc) / 4 )); \
 	for config in $(SIGNOFF_CONFIGS); do signoff run -j $$jobs $$config; done
 	@echo "== signoff/pending"; cat signoff/pending

@@ -1,7 +1,6 @@
 """Runs of the real-number model and the figures taken from its streams."""
 
 import argparse
-import fcntl
 import hashlib
 import math
 import pathlib
@@ -16,9 +15,12 @@ from .stream import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "ishwake_drive.sv", ROOT / "model" / "ishwake_model.sv")
-# included by both sources, so part of what the cached build depends on
+# included by both sources, so part of what the binary depends on
 INCLUDES = (ROOT / "model" / "plusarg.svh",)
 TOP = "ishwake_drive"
+BINARY_FOLDER = ROOT / "build" / "model"
+STAMP = "sources.sha256"
+MAKE_TARGET = "verilate"
 
 REAL_PARAMETERS = (
     "t_clk_s", "rin_ohm", "c1_f", "rg_ohm", "r2_ohm", "c2_f", "rz_ohm",
@@ -99,12 +101,8 @@ def plusargs(parameters):
     return arguments
 
 
-def build(cache=ROOT / "build" / "model_cache"):
-    """The driver's Verilator binary, built once for the current sources.
-
-    The runs at every corner start at once, so the first one builds into the
-    shared cache under a lock and the others wait for it and take its binary.
-    """
+def fingerprint():
+    """Digest of the model's sources and build options that a binary is stamped with."""
     digest = hashlib.sha256()
     for source in SOURCES + INCLUDES:
         try:
@@ -112,33 +110,45 @@ def build(cache=ROOT / "build" / "model_cache"):
         except OSError as error:
             raise MeasurementError(f"{source}: {error}") from error
     digest.update(VERILATOR_OPTIMIZE.encode())
-    cache = pathlib.Path(cache)
-    cache.mkdir(parents=True, exist_ok=True)
-    with open(cache / "lock", "w", encoding="utf-8") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        return built_binary(cache / digest.hexdigest()[:16], digest.hexdigest())
+    return digest.hexdigest()
 
 
-def built_binary(objects, fingerprint):
-    """The binary in objects, made there first unless its stamp matches fingerprint."""
-    binary = objects / f"V{TOP}"
-    stamp = objects / "sources.sha256"
-    if binary.is_file() and stamp.is_file() and stamp.read_text() == fingerprint:
-        return binary
+def build(folder=BINARY_FOLDER):
+    """The driver's Verilator binary, as `make verilate` left it for the current sources.
+
+    Benches only run the binary. They never build it, since the runs at every
+    corner start at once and share no files that any of them writes.
+    """
+    folder = pathlib.Path(folder)
+    binary = folder / f"V{TOP}"
+    stamp = folder / STAMP
+    if not binary.is_file() or not stamp.is_file():
+        raise MeasurementError(f"no model binary in {folder}: run `make {MAKE_TARGET}` first")
+    if stamp.read_text(encoding="ascii", errors="replace").strip() != fingerprint():
+        raise MeasurementError(f"the model binary in {folder} is older than its sources: "
+                               f"run `make {MAKE_TARGET}`")
+    return binary
+
+
+def compile_model(folder=BINARY_FOLDER):
+    """Build the driver into an emptied folder with Verilator and stamp it; make's step."""
     if shutil.which("verilator") is None:
         raise MeasurementError("verilator is not installed")
-    if objects.exists():
-        shutil.rmtree(objects)
-    objects.mkdir(parents=True)
+    folder = pathlib.Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    stamp = fingerprint()
     optimize = f"OPT_FAST={VERILATOR_OPTIMIZE} OPT_SLOW={VERILATOR_OPTIMIZE} OPT_GLOBAL={VERILATOR_OPTIMIZE}"
     command = ["verilator", "--binary", "--no-sched-zero-delay", "--top-module", TOP,
-               "-MAKEFLAGS", optimize, "-Mdir", str(objects), f"-I{ROOT / 'model'}"]
+               "-MAKEFLAGS", optimize, "-Mdir", str(folder), f"-I{ROOT / 'model'}"]
     command += [str(source) for source in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
-    (objects / "build.log").write_text(result.stdout + result.stderr)
+    (folder / "build.log").write_text(result.stdout + result.stderr)
+    binary = folder / f"V{TOP}"
     if result.returncode != 0 or not binary.is_file():
-        raise MeasurementError(f"verilator failed, see {objects / 'build.log'}")
-    stamp.write_text(fingerprint)
+        raise MeasurementError(f"verilator failed, see {folder / 'build.log'}")
+    (folder / STAMP).write_text(stamp + "\n", encoding="ascii")
     return binary
 
 
@@ -337,9 +347,8 @@ def children_cpu_s():
 
 def measure(parameters, folder):
     """Every figure that the command prints, in order."""
-    start = children_cpu_s()
     build()
-    built = children_cpu_s()
+    start = children_cpu_s()
     at_level = sndr_figures(parameters, folder)
     stable, sweep = msa_sweep(parameters, folder)
     figures = {"sndr_db": at_level["sndr_db"], "msa_dbfs": stable}
@@ -356,8 +365,7 @@ def measure(parameters, folder):
     figures["int2_peak_2dbfs_v"] = near_full_scale["int2_peak_v"]
     figures["int1_range_v"] = near_full_scale["int1_range_v"]
     figures["int2_range_v"] = near_full_scale["int2_range_v"]
-    figures["build_cpu_s"] = built - start
-    figures["run_cpu_s"] = children_cpu_s() - built
+    figures["run_cpu_s"] = children_cpu_s() - start
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
@@ -366,10 +374,18 @@ def measure(parameters, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.modelrun")
-    parser.add_argument("--params", required=True, help="file of `name value` lines")
-    parser.add_argument("--dir", required=True, help="work folder for the build and the runs")
+    parser.add_argument("--params", help="file of `name value` lines")
+    parser.add_argument("--dir", help="work folder for the runs")
+    parser.add_argument("--compile", action="store_true",
+                        help=f"build the binary into {BINARY_FOLDER.relative_to(ROOT)} and "
+                             "run nothing, as make does")
     arguments = parser.parse_args(argv)
+    if not arguments.compile and (arguments.params is None or arguments.dir is None):
+        parser.error("--params and --dir are needed, or --compile alone")
     try:
+        if arguments.compile:
+            print(compile_model())
+            return 0
         parameters = read_parameters(arguments.params)
         figures = measure(parameters, arguments.dir)
     except MeasurementError as error:

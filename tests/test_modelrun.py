@@ -176,6 +176,46 @@ def test_command_fails_on_a_missing_or_garbled_file(tmp_path, capsys):
     assert "modelrun:" in capsys.readouterr().err
 
 
+# the binary that make builds
+
+def test_binary_is_taken_only_when_its_stamp_matches_the_sources(tmp_path):
+    binary = tmp_path / f"V{modelrun.TOP}"
+    with pytest.raises(MeasurementError, match="make verilate"):
+        modelrun.build(tmp_path)
+    binary.write_text("")
+    with pytest.raises(MeasurementError, match="make verilate"):
+        modelrun.build(tmp_path)
+    (tmp_path / modelrun.STAMP).write_text("0" * 64 + "\n")
+    with pytest.raises(MeasurementError, match="make verilate"):
+        modelrun.build(tmp_path)
+    (tmp_path / modelrun.STAMP).write_text(modelrun.fingerprint() + "\n")
+    assert modelrun.build(tmp_path) == binary
+
+
+def test_fingerprint_follows_every_source(tmp_path, monkeypatch):
+    copies = []
+    for source in modelrun.SOURCES + modelrun.INCLUDES:
+        copy = tmp_path / source.name
+        copy.write_bytes(source.read_bytes())
+        copies.append(copy)
+    monkeypatch.setattr(modelrun, "SOURCES", tuple(copies[:2]))
+    monkeypatch.setattr(modelrun, "INCLUDES", tuple(copies[2:]))
+    before = modelrun.fingerprint()
+    for copy in copies:
+        text = copy.read_bytes()
+        copy.write_bytes(text + b"\n")
+        assert modelrun.fingerprint() != before
+        copy.write_bytes(text)
+    assert modelrun.fingerprint() == before
+    copies[0].unlink()
+    with pytest.raises(MeasurementError):
+        modelrun.fingerprint()
+
+
+def test_runs_use_the_binary_that_make_built():
+    assert modelrun.build() == modelrun.BINARY_FOLDER / f"V{modelrun.TOP}"
+
+
 # the model itself
 
 def test_dc_input_gives_its_ones_density():
