@@ -9,10 +9,8 @@ import shutil
 import subprocess
 import sys
 
-WORK = pathlib.Path("build/flow")
-RESULTS = WORK / "results/ihp-sg13g2/ishwake_test/base"
-LOGS = WORK / "logs/ihp-sg13g2/ishwake_test/base"
-TIMING = WORK / "timing"
+RESULTS = "results/ihp-sg13g2/ishwake_test/base"
+LOGS = "logs/ihp-sg13g2/ishwake_test/base"
 CONFIG = pathlib.Path("flow/config.mk")
 LIBERTY = {
     "slow": "lib/sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -79,26 +77,32 @@ def main():
             print(f"flow: {tool} is missing", file=sys.stderr)
             return 1
 
+    if not os.environ.get("SIGNOFF_DIR"):
+        print("flow: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
     # A fresh build, so that no figure comes from an earlier run.
-    shutil.rmtree(WORK, ignore_errors=True)
-    TIMING.mkdir(parents=True)
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
+    shutil.rmtree(work, ignore_errors=True)
+    timing = work / "timing"
+    timing.mkdir(parents=True)
     platform = pathlib.Path(flow_home, "platforms/ihp-sg13g2")
-    environment = dict(os.environ, FLOW_RESULTS=str(RESULTS), TIMING_DIR=str(TIMING))
+    environment = dict(os.environ, FLOW_RESULTS=str(work / RESULTS), TIMING_DIR=str(timing))
 
     try:
         run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
-             f"WORK_HOME={WORK}", "NUM_CORES=1", "route"], WORK / "flow.log")
-        violations = route_violations((LOGS / "5_2_route.log").read_text())
+             f"WORK_HOME={work}", "NUM_CORES=1", "route"], work / "flow.log")
+        violations = route_violations((work / LOGS / "5_2_route.log").read_text())
 
         run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
-             "flow/extract.tcl"], TIMING / "extract.log", environment)
+             "flow/extract.tcl"], timing / "extract.log", environment)
 
         figures = {"route_violations": violations}
         derates = []
         for corner, liberty in LIBERTY.items():
             environment["TIMING_LIBERTY"] = str(platform / liberty)
             report = run(["sta", "-no_init", "-no_splash", "-exit", "flow/timing.tcl"],
-                         TIMING / f"{corner}.log", environment)
+                         timing / f"{corner}.log", environment)
             derates.append(derate_percent(report))
             figures[f"setup_slack_{corner}_ns"] = worst_slack(report, "max")
             figures[f"hold_slack_{corner}_ns"] = worst_slack(report, "min")

@@ -2,13 +2,13 @@
 """Icarus benches of the test-mode counter, run from the project's root."""
 
 import argparse
+import os
 import pathlib
 import re
 import shutil
 import subprocess
 import sys
 
-BUILD = pathlib.Path("build/logic")
 RTL = pathlib.Path("rtl/ishwake_test.sv")
 MODEL = pathlib.Path("model/ishwake_model.sv")
 BENCHES = pathlib.Path("tests/logic")
@@ -40,11 +40,11 @@ def read_figures(text, names):
     return found
 
 
-def simulate(top, sources, names):
+def simulate(top, sources, names, folder):
     for source in sources:
         if not source.is_file():
             raise BenchError(f"{source} is missing")
-    image = BUILD / f"{top}.vvp"
+    image = folder / f"{top}.vvp"
     image.unlink(missing_ok=True)
 
     # each source's folder is searched for the files it includes
@@ -58,7 +58,7 @@ def simulate(top, sources, names):
         raise BenchError(f"iverilog could not build {top}")
 
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    (BUILD / f"{top}.log").write_text(run.stdout + run.stderr)
+    (folder / f"{top}.log").write_text(run.stdout + run.stderr)
 
     # Only the bench's own findings go on, so that no figure is printed twice.
     for line in (run.stdout + run.stderr).splitlines():
@@ -81,12 +81,16 @@ def main():
         if shutil.which(tool) is None:
             print(f"logic: {tool} is missing", file=sys.stderr)
             return 1
-    BUILD.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("SIGNOFF_DIR"):
+        print("logic: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
     try:
         count = simulate("tb_count", [BENCHES / "tb_count.sv", RTL, args.model],
-                         ("failures", "checks"))
-        reset = simulate("tb_reset", [BENCHES / "tb_reset.sv", RTL], ("unknown_outputs",))
+                         ("failures", "checks"), folder)
+        reset = simulate("tb_reset", [BENCHES / "tb_reset.sv", RTL], ("unknown_outputs",),
+                         folder)
     except BenchError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
