@@ -10,9 +10,11 @@ BLOCK_BENCHES := dac_scale dac_isi ota1_loop ota1_gain ota2_loop ota2_step slice
 MODEL_BINARY := build/model/Vishwake_drive
 MODEL_SOURCES := model/ishwake_drive.sv model/ishwake_model.sv model/plusarg.svh measure/modelrun.py
 CORNER ?= tt
+SPECTRUM_OUT ?= build/spectrum
+SPECTRUM_MODEL_OUT ?= $(SPECTRUM_OUT)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup verilate layout extract typ corners wake overload crossed model spectrum plots testmode test check pending
+.PHONY: setup verilate layout extract typ corners wake overload crossed model spectrum spread plots testmode test check pending
 
 setup: $(VENV)/.done
 
@@ -60,9 +62,17 @@ overload: setup extract
 model: setup verilate extract
 	signoff sim signoff/ishwake.toml model --corner $(CORNER)
 
-# transistors and model on one 2,048-clock record at tt and ss_125; not in CI
+# transistors on one 2,048-clock record and the model on 64 such records at tt
+# and ss_125, then each transistor figure placed in the model's spread; not in CI
 spectrum: setup verilate extract
-	signoff sim signoff/ishwake.toml spectrum spectrum_model --corner tt,ss_125 --out build/spectrum
+	signoff sim signoff/ishwake.toml spectrum spectrum_model --corner tt,ss_125 --out $(SPECTRUM_OUT)
+	$(PYTHON) -m measure.spread $(SPECTRUM_OUT)
+
+# The comparison alone, on the run folders of earlier runs. signoff sim empties
+# its --out folder, so a model run made apart from the transistors' needs its own
+# (SPECTRUM_MODEL_OUT).
+spread: setup
+	$(PYTHON) -m measure.spread $(SPECTRUM_OUT) --model $(SPECTRUM_MODEL_OUT)
 
 # each block's shortest bench at the crossed corners of benches/crossed.toml; not in CI.
 # Every pair runs, and the target fails at the end if any missed a row or stopped.

@@ -7,26 +7,39 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.benches import print_figures  # noqa: E402
+from measure.benches import PERIOD, print_figures  # noqa: E402
 from measure.blocks import (block_parameters, loop_scale, signoff_environment,  # noqa: E402
                             write_parameters)
-from measure.spectrum import tone_spectrum  # noqa: E402
+from measure.spread import (RECORDS_FILE, record_figures, record_inputs, summary,  # noqa: E402
+                            write_records)
 from measure.stream import MeasurementError  # noqa: E402
 
-# the transistors' long record: -6 dBFS, 5 cycles in 2048 clocks
+# the transistors' long record: -6 dBFS, 5 cycles in 2048 clocks after 32
 RECORD_CLOCKS = 2048
 RECORD_CYCLES = 5
 RECORD_SETTLE = 32
+RECORD_DBFS = -6.0
 BAND_BINS = 16
 
+# One record's in-band floor scatters by 10 dB with its bit pattern, so the
+# model runs many records that differ by under 1 mV of DC and 0.1 dB of level.
+RECORDS = 64
+RECORD_SEED = 2048
 
-def spectrum_figures(parameters, folder):
-    """The model on the transistors' long record, noise off as a transient has none."""
+
+def spectrum_figures(parameters, folder, records_path):
+    """The model's spread on the transistors' long record, noise off as a transient has none."""
     from measure.modelrun import run_model
-    bits, _ = run_model({**parameters, "noise_on": 0.0}, folder, sine_dbfs=-6.0,
-                        tone_bin=RECORD_CYCLES, clocks=RECORD_CLOCKS,
-                        settle_clocks=RECORD_SETTLE, tag="record")
-    return tone_spectrum(bits, RECORD_CYCLES, BAND_BINS)
+    records = []
+    for number, (offset, level) in enumerate(record_inputs(RECORDS, RECORD_SEED, RECORD_DBFS)):
+        bits, _ = run_model({**parameters, "noise_on": 0}, folder, sine_dbfs=level,
+                            tone_bin=RECORD_CYCLES, dc_v=offset, clocks=RECORD_CLOCKS,
+                            settle_clocks=RECORD_SETTLE, tag=f"record{number:02d}")
+        period = float(parameters.get("t_clk_s", PERIOD))
+        records.append({"record": number, "dc_v": offset, "level_dbfs": level,
+                        **record_figures(bits, RECORD_CYCLES, BAND_BINS, period)})
+    write_records(records, records_path)
+    return summary(records)
 
 
 def main(argv=None):
@@ -44,7 +57,8 @@ def main(argv=None):
         path = os.path.join(folder, "params.txt")
         write_parameters(parameters, path, {"k": loop_scale(parameters)})
         if arguments.spectrum:
-            print_figures(spectrum_figures(parameters, os.path.join(folder, "model")))
+            print_figures(spectrum_figures(parameters, os.path.join(folder, "model"),
+                                           os.path.join(folder, RECORDS_FILE)))
             return 0
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)

@@ -85,9 +85,10 @@ def typ_figures(stream_path, first_sample, clocks, cycles_per_clock, decimation,
 
 
 def spectrum_figures(stream_path, first_sample, clocks, cycles, band_bins, threshold):
-    """Second harmonic and in-band floor of a long record with a coherent tone."""
+    """Second harmonic, in-band floor and octave bands of a long record with a coherent tone."""
+    from .spectrum import octave_bands
     bits = stream_bits(stream_path, first_sample, clocks, threshold)
-    return tone_spectrum(bits, cycles, band_bins)
+    return {**tone_spectrum(bits, cycles, band_bins), **octave_bands(bits, cycles, PERIOD)}
 
 
 def waveform_at(time, value, instant):
