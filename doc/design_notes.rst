@@ -483,6 +483,77 @@ A stop reproduced with a tanh clock
    now reruns a stopped run once at half the maximum step and prints
    fine_step_reruns; two stops in one run still fail it.
 
+DAC1 noise at half its density in the model
+   The model took DAC1's noise as the density that dac_noise prints over
+   2 Rin. The bench prints the differential output current, I(OUTP) minus
+   I(OUTN), times Rin,total, and the model adds half of its noise current
+   to each side, so the differential current reads at the input as Rin
+   times itself. The model therefore had half the measured current (1/2.2
+   at ss_125 while the bench still referred it through 10 kOhm). The
+   density is now divided by the rin_total_ohm that the same bench prints.
+   A test feeds 400 nV/rtHz through that conversion as DAC noise alone and
+   gets the SNDR of 400 nV/rtHz at the input within 0.1 dB, where the old
+   conversion reads 5.8 dB high. The model bench at commit 7d0f7de gives
+   70.5 dB at -6 dBFS at ss_125, against 71.5 dB with the same block
+   parameters and the old conversion.
+
+MSA at the fast corners moved with the noise
+   In the same run the MSA at ff_m40 fell from -2.0 to -3.0 dBFS, while the
+   SNDR at each level moved by about 1 dB either way. At the fast corners
+   the SNDR falls by about 1.2 dB for each dB of level above -6 dBFS, so the
+   6 dB drop against the best level below is reached within a dB or two,
+   and where it is reached depends on the noise of the first records (63.6
+   dB at -6 dBFS with the new noise, 62.4 dB with the old). The definition is
+   kept, and the stretch row on the MSA is now missed at ff_m40 as well as
+   at ff_125.
+
+One long record against one model record
+   make spectrum compared one 2,048-clock transistor record with one model
+   record. On 64 model records of the same tone, length and settling that
+   differ only by up to 1 mV of DC and 0.1 dB of level, the in-band floor
+   runs from 69.0 to 79.5 dB at tt and from 69.2 to 83.6 dB at ss_125, so
+   one record can show only a gross fault. spectrum_model now runs those 64
+   records (drawn from a fixed seed) and prints the 5th, 50th and 95th
+   percentiles of each figure and the mean noise in five octave bands from
+   0.5 to 16 MHz. After both benches, make spectrum places each transistor
+   figure among the model's records, and names the model suspect where a
+   figure lies outside the 5th to 95th percentile or a band's noise differs
+   from the model's mean by more than 1 dB. The p-th percentile is the
+   smallest model figure that at least p % of the records do not exceed,
+   and a figure's place is the share of model records below it.
+   The model's spread (spectrum_model at commit 7d0f7de, noise off):
+
+   ======  ==================  =====  =====  =====
+   corner  figure              5th    50th   95th
+   ======  ==================  =====  =====  =====
+   tt      second harmonic     -98.2  -91.8  -88.0
+   tt      in-band floor       69.2   74.0   78.8
+   tt      SNDR                69.1   72.5   76.9
+   ss_125  second harmonic     -93.2  -87.4  -82.5
+   ss_125  in-band floor       71.9   75.6   79.7
+   ss_125  SNDR                68.7   71.6   75.1
+   ======  ==================  =====  =====  =====
+
+   The second harmonic is in dBc, the floor and the SNDR in dB. The bands
+   scatter less, but not as little as their bin counts suggest, because
+   the record's bit pattern moves whole bands. From record to record the
+   standard deviation is 1.3 to 1.5 dB in 0.5 to 1 MHz, 0.8 dB in 1 to
+   2 MHz, 0.7 dB in 2 to 4 MHz and under 0.4 dB above 4 MHz. Even an exact
+   model will see one transistor record more than 1 dB off its mean in the
+   lowest band about half the time, so a band below 4 MHz that is named
+   suspect needs its place in the model's records, which the comparison
+   prints beside it, before it is taken as a fault.
+
+Model binary shared between benches
+   The model's Verilator binary was built by the first bench that needed
+   it, into a cache shared by every corner under a lock, while benches must
+   share no files that they write. make verilate now builds it into
+   build/model before check, test, model and spectrum, stamped with a
+   digest of the model's sources. A bench or test that finds it missing or
+   older than its sources stops and names that target. The logic and flow
+   benches, which built into build/logic and build/flow, now work in their
+   own run folders.
+
 Real-number model and test-mode logic
 -------------------------------------
 
