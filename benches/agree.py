@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.benches import decided_bits, print_figures  # noqa: E402
+from measure.benches import decided_bits, invalid_codes, print_figures  # noqa: E402
 from measure.blocks import (BENCHES, DeckRun, block_parameters, compose, fine_step,  # noqa: E402
                             inline, loop_scale, signoff_environment, write_parameters)
 from measure.modelrun import run_model  # noqa: E402
@@ -68,7 +68,7 @@ def main():
         path = os.path.join(folder, "params.txt")
         write_parameters(parameters, path, {"k": loop_scale(parameters)})
 
-        figures, worst, reruns = {}, 0.0, 0
+        figures, worst, reruns, invalid = {}, 0.0, 0, 0
         for tag, level in LEVELS.items():
             # noise off, as the transistors' transient has none
             bits, _ = run_model({**parameters, "noise_on": 0.0}, os.path.join(folder, "model"),
@@ -77,10 +77,13 @@ def main():
             reruns += finish(runs, tag, level, header, netlist)
             stream = os.path.join(folder, tag, "stream.txt")
             transistor = ones_density(decided_bits(stream, 0.0, SETTLE, CLOCKS, threshold))
+            invalid += invalid_codes(os.path.join(folder, tag, "codes.txt"), 0.0, 0.0,
+                                     threshold)
             figures[f"density_{tag}_transistor"] = transistor
             figures[f"density_{tag}_model"] = model
             worst = max(worst, abs(transistor - model))
         figures["density_delta"] = worst
+        figures["invalid_codes"] = invalid
         figures["fine_step_reruns"] = reruns
         seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         figures["cpu_s"] = seconds

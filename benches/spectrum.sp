@@ -15,9 +15,10 @@ Vpd pd_src 0 0
 + v(xdut.xclocking.xflopdb.net5)={vddd} v(xdut.xclocking.xflopdb.net2)=0
 
 .control
-save v(dout)
+save v(dout) v(xdut.bit) v(xdut.bitb)
 tran 1n 65.1u 0 1n
 rusage time
 wrdata stream.txt v(dout)
+wrdata codes.txt v(xdut.bit) v(xdut.bitb)
 .endc
 .end

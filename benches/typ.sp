@@ -19,10 +19,11 @@ Vpd pd_src 0 0
 + v(xdut.xclocking.xflopdb.net5)={vddd} v(xdut.xclocking.xflopdb.net2)=0
 
 .control
-save v(dout) v(xdut.out1p) v(xdut.out1n)
+save v(dout) v(xdut.out1p) v(xdut.out1n) v(xdut.bit) v(xdut.bitb)
 tran 1n 17.05u 0 1n
 rusage time
 wrdata stream.txt v(dout)
+wrdata codes.txt v(xdut.bit) v(xdut.bitb)
 
 * first integrator peak, differential
 let first = v(xdut.out1p) - v(xdut.out1n)

@@ -8,10 +8,11 @@ Vinn inn_src 0 {vdd/2 - 0.0625}
 Vpd pd_src 0 pwl(0 {vddd} 0.5u {vddd} 0.5001u 0)
 
 .control
-save v(dout) v(vdda) v(vddd) i(vdda) i(vddd) i(vibias)
+save v(dout) v(vdda) v(vddd) i(vdda) i(vddd) i(vibias) v(xdut.bit) v(xdut.bitb)
 tran 1n 18.6u 0 1n
 rusage time
 wrdata stream.txt v(dout)
+wrdata codes.txt v(xdut.bit) v(xdut.bitb)
 
 * converting: the second window, 10.5 us to 18.5 us
 meas tran va avg v(vdda) from=10.5u to=18.5u

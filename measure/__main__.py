@@ -11,7 +11,7 @@ from .stream import MeasurementError
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
     parser.add_argument("bench", choices=["wake", "typ", "offset", "overload", "loop",
-                                          "spectrum"])
+                                          "spectrum", "retiming"])
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="logic supply, for the threshold")
     parser.add_argument("--release", type=float, default=1e-6)
@@ -57,10 +57,17 @@ def main(argv=None):
             figures = benches.overload_figures(stream, state, arguments.step,
                                                arguments.first_edge, arguments.clocks,
                                                threshold)
-        else:
+        elif arguments.bench == "loop":
             figures = {}
             figures.update(benches.loop_figures(os.path.join(directory, "loop_dm.txt"), ""))
             figures.update(benches.loop_figures(os.path.join(directory, "loop_cm.txt"), "cm_"))
+        else:
+            figures = {}
+        if arguments.bench != "loop":
+            # the wake bench's loop starts at PD's release, every other one at once
+            start = arguments.release if arguments.bench == "wake" else arguments.first_edge
+            figures["invalid_codes"] = benches.invalid_codes(
+                os.path.join(directory, "codes.txt"), start, arguments.first_edge, threshold)
         if arguments.clock_count:
             seconds = benches.cpu_seconds(os.path.join(directory, "run.log"))
             figures["cpu_s_per_clock"] = seconds / arguments.clock_count

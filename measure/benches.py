@@ -39,6 +39,35 @@ def decided_bits(path, first_edge, start, count, threshold):
     return stream_bits(path, first_edge + (start + 1) * PERIOD, count, threshold)
 
 
+def invalid_codes(path, release, first_edge, threshold):
+    """Clocks in which the retimed D and DB are equal, as a count.
+
+    The file holds D and DB as wrdata writes them (time and value for each). Both
+    are read at every rising edge, half a clock from the retiming edges, from the
+    second edge after the loop starts to the end of the record. The loop starts
+    at the first edge when release is not after it, else at the first edge after
+    release, since the clock gate takes the enable while the clock is low.
+    """
+    data = read_columns(path, 4)
+    time = data[:, 0]
+    if not np.array_equal(time, data[:, 2]):
+        raise MeasurementError(f"{path}: D and DB on different time points")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time is not monotonic")
+    start = 0
+    if release > first_edge:
+        start = int(np.floor((release - first_edge) / PERIOD + 1e-6)) + 1
+    first = first_edge + (start + 1) * PERIOD
+    count = int(np.floor((time[-1] - first) / PERIOD)) + 1
+    if first + (count - 1) * PERIOD > time[-1]:
+        count -= 1
+    if count < 1:
+        raise MeasurementError(f"{path}: the record ends before {first:.4g} s")
+    d = sample_bits(time, data[:, 1], first, PERIOD, count, threshold)
+    db = sample_bits(time, data[:, 3], first, PERIOD, count, threshold)
+    return int(np.count_nonzero(d == db))
+
+
 def cpu_seconds(log_path):
     """CPU seconds of the last analysis that ngspice reported in its log."""
     try:

@@ -151,11 +151,14 @@ def test_command_fails_without_run_folder_or_data(tmp_path, monkeypatch, capsys)
 
 
 def test_command_prints_figures(tmp_path, capsys):
-    write_stream(tmp_path / "stream.txt", wake_bits(1e-6, window(160), window(160)))
+    bits = wake_bits(1e-6, window(160), window(160))
+    write_stream(tmp_path / "stream.txt", bits)
+    write_codes(tmp_path / "codes.txt", bits, 1 - bits)
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 57.6\n")
     assert main(["wake", "--vdd", "1.2", "--dir", str(tmp_path), "--clock-count", "576"]) == 0
     out = capsys.readouterr().out
     assert "density_step = 0" in out
+    assert "invalid_codes = 0" in out
     assert "cpu_s_per_clock = 0.1" in out
 
 
@@ -186,3 +189,81 @@ def test_overload_without_recovery_or_state_fails(tmp_path):
     state.unlink()
     with pytest.raises(MeasurementError):
         benches.overload_figures(stream, state, 200 * PERIOD, 0.0, 296, 0.6)
+
+
+def write_codes(path, d_bits, db_bits, vdd=1.2, d_delay=0.2e-9, db_delay=0.2e-9):
+    """D and DB with the pair of clock k from its retiming edge, (k - 0.5) T, on."""
+    time = np.arange(0.0, (len(d_bits) - 0.4) * PERIOD, PERIOD / 256)
+
+    def level(bits, delay):
+        index = np.clip(np.floor(time / PERIOD + 0.5 - delay / PERIOD).astype(int), 0,
+                        len(bits) - 1)
+        return vdd * np.asarray(bits)[index]
+
+    np.savetxt(path, np.column_stack([time, level(d_bits, d_delay),
+                                      time, level(db_bits, db_delay)]))
+
+
+def test_invalid_codes_known_answer(tmp_path):
+    # clock 0 holds the reset pair before the first retiming edge and is not read
+    d = np.array([0, 1, 0, 1, 1, 0, 0, 1, 0, 1])
+    db = 1 - d
+    db[0] = 0
+    db[3] = 1
+    db[6] = 0
+    write_codes(tmp_path / "codes.txt", d, db)
+    assert benches.invalid_codes(tmp_path / "codes.txt", 0.0, 0.0, 0.6) == 2
+    db[0] = 1
+    write_codes(tmp_path / "codes.txt", d, db)
+    assert benches.invalid_codes(tmp_path / "codes.txt", 0.0, 0.0, 0.6) == 2
+
+
+def test_invalid_codes_start_after_release(tmp_path):
+    # PD falls just after edge 4: the gated clock's first edge is 5, its bit retimed
+    # at 5.5 T, and until then the flops hold the reset pair 0, 0
+    d = np.array([0] * 6 + [1, 0, 1, 1, 0, 1])
+    db = 1 - d
+    db[:6] = 0
+    write_codes(tmp_path / "codes.txt", d, db)
+    assert benches.invalid_codes(tmp_path / "codes.txt", 4 * PERIOD, 0.0, 0.6) == 0
+    assert benches.invalid_codes(tmp_path / "codes.txt", 3.6 * PERIOD, 0.0, 0.6) == 1
+    assert benches.invalid_codes(tmp_path / "codes.txt", 0.0, 0.0, 0.6) == 5
+
+
+def test_invalid_codes_read_at_mid_clock_not_at_the_retiming_edge(tmp_path):
+    # DB follows D by 0.4 ns, so the pair is equal for 0.4 ns after each edge
+    d = np.array([0, 1, 0, 0, 1, 1, 0, 1])
+    write_codes(tmp_path / "codes.txt", d, 1 - d, d_delay=0.1e-9, db_delay=0.5e-9)
+    assert benches.invalid_codes(tmp_path / "codes.txt", 0.0, 0.0, 0.6) == 0
+    # read 0.3 ns after the retiming edges from 1.5 T on, the four that change the bit count
+    at_edge = PERIOD / 2 + 0.3e-9
+    assert benches.invalid_codes(tmp_path / "codes.txt", 0.0, at_edge, 0.6) == 4
+
+
+def test_invalid_codes_of_a_missing_or_garbled_file_fail(tmp_path):
+    path = tmp_path / "codes.txt"
+    with pytest.raises(MeasurementError):
+        benches.invalid_codes(path, 0.0, 0.0, 0.6)
+    path.write_text("0 0 0 1.2\n1e-9 0 1e-9 garbage\n")
+    with pytest.raises(MeasurementError):
+        benches.invalid_codes(path, 0.0, 0.0, 0.6)
+    path.write_text("0 0 1.2\n1e-9 0 1.2\n")
+    with pytest.raises(MeasurementError):
+        benches.invalid_codes(path, 0.0, 0.0, 0.6)
+    time = np.linspace(0.0, 4 * PERIOD, 100)
+    np.savetxt(path, np.column_stack([time, 0 * time, time + 1e-12, 0 * time + 1.2]))
+    with pytest.raises(MeasurementError):
+        benches.invalid_codes(path, 0.0, 0.0, 0.6)
+    np.savetxt(path, np.column_stack([time, 0 * time, time, 0 * time + 1.2]))
+    with pytest.raises(MeasurementError):
+        benches.invalid_codes(path, 4 * PERIOD, 0.0, 0.6)
+
+
+def test_retiming_command_counts_or_fails_without_codes(tmp_path, capsys):
+    assert main(["retiming", "--vdd", "1.2", "--dir", str(tmp_path)]) == 1
+    assert "codes.txt" in capsys.readouterr().err
+    d = np.array([0, 1, 1, 0, 1, 0])
+    db = np.array([1, 0, 1, 1, 0, 0])
+    write_codes(tmp_path / "codes.txt", d, db)
+    assert main(["retiming", "--vdd", "1.2", "--dir", str(tmp_path)]) == 0
+    assert "invalid_codes = 2" in capsys.readouterr().out
