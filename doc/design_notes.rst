@@ -327,6 +327,82 @@ dac_isi start state
    since the reset leaves D and DB both low. An initial condition on the latch
    nodes now starts the flops with the bit low.
 
+Unresolved decision retimed as D = DB
+   A 2,048-clock spectrum record at ss_125 with the whole-modulator harness
+   read an SNDR of 40.4 dB, its floor 20 dB higher from clock 1,152 on. At
+   clock 1,476 the comparator's input crossed zero while it decided
+   (-0.48 mV at the rising edge, +0.02 mV 0.6 ns later). Both StrongARM
+   outputs stayed near mid-supply for the rest of the half clock, set and
+   reset were both high, and the NOR latch held Q and QB high from 7 ns to
+   16.4 ns. Q and QB each had their own retiming flop, so the falling edge
+   gave D = DB = 1. Both DACs then fed back neither level while DOUT said 1,
+   and the loop does not shape that error.
+
+   QB is now the inverse of Q instead of a buffer of the latch's other node,
+   and the flops and drivers are as they were. The flops' inputs are
+   complementary whatever the latch holds, so an unresolved decision gives a
+   valid bit (a 1 when both latch nodes are low), as a metastable comparator
+   does on silicon. No device was added. The mirror-image paths that keep
+   DAC1's charge per transition symmetric begin at the flops, whose inputs
+   settle more than 13 ns before the retiming edge, and dac_isi drives Q and
+   QB from the bench, so it is unchanged.
+
+   The retiming bench reproduces the case with the comparator and clocking
+   alone. Its input crosses zero once a clock at 1 mV/ns, the second
+   integrator's slope, each time 5 ps later against the rising edge, from
+   0.35 ns before it to 0.15 ns after it, under the harness's solver and
+   tolerances. unresolved_clocks counts the clocks whose StrongARM outputs
+   are both below 90 % of VDDD 0.5 ns before the retiming edge. The figures
+   are from the schematic, with the comparator of 4333e58 (before) and of
+   37243d1 (after). The run before at ss_125 stopped once and is the rerun at
+   a 0.5 ns step.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - D = DB, before
+        - D = DB, after
+        - unresolved, before / after
+      * - tt
+        - 1
+        - 0
+        - 1 / 1
+      * - ss_m40
+        - 0
+        - 0
+        - 0 / 0
+      * - ss_125
+        - 1
+        - 0
+        - 1 / 2
+      * - ff_m40
+        - 0
+        - 0
+        - 2 / 2
+      * - ff_125
+        - 0
+        - 0
+        - 10 / 10
+
+   At the fast corners the StrongARM stops at about 0.7 V, above the set and
+   reset inverters' threshold, so the latch keeps the previous bit. At tt and
+   ss_125 it stops at 0.60 and 0.54 V, and both latch nodes are forced low.
+
+Latch release at the retiming edge
+   The falling edge that clocks the flops also precharges the StrongARM, and
+   so releases a latch that holds both nodes low. Had the release moved Q
+   within the flops' hold time, the flops could still have parted. Node qi now
+   drives no output inverter while qbi drives Q's, so qi rises first and the
+   latch settles with Q high, the value the flops took. In the retiming bench
+   Q does not move at that edge. With 7 fF added on qi, so that qbi wins the
+   race instead as mismatch could make it, Q left its level (by 10 % of VDDD)
+   183 ps after the flops' clock crossed mid-supply at tt and 307 ps after it
+   at ss_125. The kit flop's hold time is at most 0.1 ns in its Liberty tables
+   at all three process corners for edges up to 0.5 ns, so the inputs hold
+   for at least 80 ps beyond it. The release and the hold time both scale
+   with the same gate delays, and at the fast corners nothing is released.
+
 Benches
 -------
 
@@ -482,6 +558,28 @@ A stop reproduced with a tanh clock
    that runs a whole-modulator deck (benches/transient.py, benches/agree.py)
    now reruns a stopped run once at half the maximum step and prints
    fine_step_reruns; two stops in one run still fail it.
+
+Comparator held at its balance point by the time step
+   In the clocks that the retiming bench leaves unresolved, the StrongARM
+   outputs stay near mid-supply for 14 ns with up to 20 mV between them,
+   which a latch with a regeneration time constant of tens of picoseconds
+   resolves within a nanosecond. The tolerances are not the cause. With vntol
+   and abstol at ngspice's defaults (1 uV, 1 pA) the comparator of 4333e58
+   left one clock unresolved at tt and one at ss_125, each retimed as D = DB,
+   as with the harness's 100 uV and 1 nA. With the harness's tolerances and a
+   0.1 ns maximum step no clock was unresolved at either corner, and the
+   slowest decision at tt took 0.91 ns. Once the step grows to 0.5 or 1 ns
+   after the clock edge, Gear integration damps the latch's unstable mode
+   instead of growing it, so a latch still near balance at that point stays
+   there. The harness keeps vntol at 100 uV. A finer vntol leaves the decision
+   unresolved, a finer step costs about twice the CPU time, and with D and DB
+   complementary an unresolved decision is a valid bit, as on silicon, whose
+   error the loop shapes like that of any other decision near zero.
+   Four of the 17 retiming runs made while designing stopped with a time
+   step too small on clk, 0.5 to 1.2 ns after a rising edge, as the
+   whole-modulator runs do (ss_125 and ff_125 at the harness's tolerances,
+   tt and ss_125 at the default ones), so the bench runs through
+   benches/transient.py, whose rerun at half the step went through each time.
 
 Real-number model and test-mode logic
 -------------------------------------
