@@ -41,7 +41,11 @@ XMr2p qbi qi r1 VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 XMr1n qbi set VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMr2n qbi qi VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* outputs, QB the inverse of Q
+* outputs
+* QB inverts Q rather than buffering qi. An unresolved decision leaves qi and qbi
+* both low, and the two retiming flops must still take complementary inputs. qi
+* carries no inverter, so it rises first when precharge releases the latch and Q
+* stays where the flops sampled it.
 XMqp Q qbi VDDD VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMqn Q qbi VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMqbp QB Q VDDD VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
