@@ -21,9 +21,14 @@ XRnb nrb nref VSSA rppd w=1u l=8u
 XMnrc nref IBIAS n_e VSSA sg13_lv_nmos w=56u l=0.5u ng=7 ad=10.9p as=10.9p pd=10.7u ps=10.7u
 XSnr n_e pdb n_d VSSA sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 1u/6u fingers keep the main near 0.3 V drain-source at ff_125, where a
-* shorter or wider one leaves the NMOS out of its flat region
-XMnr n_d nref n_s VSSA sg13_lv_nmos w=7u l=6u ng=7 ad=1.36p as=1.36p pd=3.72u ps=3.72u
-XRnr n_s VSSA VSSA rppd w=1u l=18u
+* shorter or wider one leaves the NMOS out of its flat region.
+* The main is two stacked 14-finger halves, the same W/L on four times the
+* gate area, to cut its flicker noise, which every line copies. A stack passes
+* about 0.4 % less than single fingers. Rnr is 0.3 um longer than the unit,
+* which makes up for it and centres full scale over the corners.
+XMnr n_d nref n_m VSSA sg13_lv_nmos w=14u l=6u ng=14 ad=2.38p as=2.72p pd=4.76u ps=7.44u
+XMnr2 n_m nref n_s VSSA sg13_lv_nmos w=14u l=6u ng=14 ad=2.38p as=2.72p pd=4.76u ps=7.44u
+XRnr n_s VSSA VSSA rppd w=1u l=18.3u
 XCnr nref PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * DAC1 source reference, 50 uA
@@ -61,9 +66,11 @@ XCpfold pfold PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68
 XTpn pfold pdb prb VSSA sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XTpp pfold PD prb prb sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRpb pg prb VSSA rppd w=1u l=20u
-XRpra VDDA p_s VSSA rppd w=1u l=24u
-XRprb VDDA p_s VSSA rppd w=1u l=24u
-XMpr p_d pg p_s VDDA sg13_lv_pmos w=56u l=2u ng=14 ad=9.52p as=10.9p pd=4.76u ps=13.4u
+* stacked halves as in the NMOS reference, Rpr 0.2 um longer for the same reason
+XRpra VDDA p_s VSSA rppd w=1u l=24.2u
+XRprb VDDA p_s VSSA rppd w=1u l=24.2u
+XMpr p_d pg p_m VDDA sg13_lv_pmos w=112u l=2u ng=28 ad=19p as=20.4p pd=9.52u ps=18.2u
+XMpr2 p_m pg p_s VDDA sg13_lv_pmos w=112u l=2u ng=28 ad=19p as=20.4p pd=9.52u ps=18.2u
 XSpr p_d PD p_e VDDA sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u
 XMprc pg pfold p_e p_e sg13_lv_pmos w=56u l=0.5u ng=14 ad=9.52p as=10.9p pd=4.76u ps=13.4u
 XCpg pg pdb VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
