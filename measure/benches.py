@@ -44,9 +44,10 @@ def invalid_codes(path, release, first_edge, threshold):
 
     The file holds D and DB as wrdata writes them (time and value for each). Both
     are read at every rising edge, half a clock from the retiming edges, from the
-    second edge after the loop starts to the end of the record. The loop starts
-    at the first edge when release is not after it, else at the first edge after
-    release, since the clock gate takes the enable while the clock is low.
+    edge after the loop's first decision to the end of the record. The first
+    decision is at the first edge when release is not after it, else at the first
+    edge after release, since the clock gate takes the enable while the clock is
+    low; until its retiming edge the flops hold their reset pair.
     """
     data = read_columns(path, 4)
     time = data[:, 0]
