@@ -389,6 +389,13 @@ Unresolved decision retimed as D = DB
    reset inverters' threshold, so the latch keeps the previous bit. At tt and
    ss_125 it stops at 0.60 and 0.54 V, and both latch nodes are forced low.
 
+   With the new comparator the spectrum bench's 2,048-clock record at ss_125
+   reads an SNDR of 69.2 dB, a second harmonic of -82.6 dBc and no invalid
+   code (by hand at 9cad312, OTA1 extracted). typ at tt reads a SINAD of
+   40.51 dB against 39.08 dB with the old comparator, neither with an invalid
+   code (both by hand with the decks of 37243d1). That difference is the
+   record's bit pattern, as in the Benches section.
+
 Latch release at the retiming edge
    The falling edge that clocks the flops also precharges the StrongARM, and
    so releases a latch that holds both nodes low. Had the release moved Q
