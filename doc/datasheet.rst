@@ -131,10 +131,8 @@ Performance
 -----------
 
 Every figure below comes from one sign-off run, ``make check`` through the CI
-script on a clean clone of commit ee2a800 (the report is
-build/signoff/ishwake/report.json), unless a row names another run. Two later
-clean-clone runs, at 17e3d9f and fb7c4f0, gave every figure of the
-specification's table again to the last digit. The
+script on a clean clone of commit daad62e restricted to two cores (the report
+is build/signoff/ishwake/report.json), unless a row names another run. The
 whole-modulator rows simulate every block as transistors, with OTA1 as drawn
 (Magic's extraction of its layout, reduced by layout/merge.py) and the other
 blocks as schematics with estimated wire capacitance. The model rows come from
@@ -154,39 +152,39 @@ margin is the distance from the worst figure to the limit.
      - Source
    * - wake: density step between the windows from 2 us after PD falls, +0.25 FS
      - <= 0.02
-     - 0.0078
-     - tt, ff_m40
-     - 0.012
+     - 0.0039
+     - tt, ss_m40, ss_125, ff_m40
+     - 0.016
      - transistors, OTA1 extracted
    * - function_every_corner: second window against 0.625
      - <= 0.03
-     - 0.0078
-     - ff_m40
-     - 0.022
+     - 0.0039
+     - ss_m40, ff_125
+     - 0.026
      - transistors, OTA1 extracted
    * - function_typical: sine-fit SINAD, -6 dBFS, 512 clocks
      - >= 30 dB
-     - 39.08 dB
+     - 41.91 dB
      - tt
-     - 9.08 dB
+     - 11.91 dB
      - transistors, OTA1 extracted
    * - active_power
      - <= 2.0 mW
-     - 1.25 mW
+     - 1.26 mW
      - tt
-     - 0.75 mW
+     - 0.74 mW
      - transistors, OTA1 extracted
    * - powerdown_current
      - <= 10 uA
-     - 2.51 uA
+     - 2.61 uA
      - ff_125
-     - 7.49 uA
+     - 7.39 uA
      - transistors, OTA1 extracted
    * - offset: mean +/- 3 sigma, 20 samples
      - <= 12 mV
-     - -3.72 to +2.74 mV
+     - -2.25 to +2.15 mV
      - tt
-     - 8.28 mV
+     - 9.75 mV
      - transistors with mismatch
    * - ota1_phase_margin
      - >= 55 deg
@@ -220,9 +218,9 @@ margin is the distance from the worst figure to the limit.
      - schematic, in its integrator
    * - sndr: -6 dBFS in 250 kHz, worst of three tones
      - >= 68 dB
-     - 70.9 dB
-     - ss_m40
-     - 2.9 dB
+     - 71.0 dB
+     - ss_125
+     - 3.0 dB
      - model, parameters from the corner's block runs
    * - model_agreement: 512-clock density at -0.5, 0, +0.5 FS
      - <= 0.02
@@ -299,17 +297,19 @@ margin is the distance from the worst figure to the limit.
      - >= 72 dB
      - 62.4 dB
      - ff_m40
-     - -9.6 dB (missed at every corner, 71.3 at tt)
+     - -9.6 dB (missed at every corner, 71.8 at ss_m40)
      - model
    * - msa_stretch: largest stable sine
      - >= -2 dBFS
      - -2.5 dBFS
-     - ff_125
-     - -0.5 dB (missed at ff_125 only)
+     - ff_m40
+     - -0.5 dB (missed at ff_m40 only)
      - model
 
 The project adds rows on the loop coefficients that the model takes from the
-blocks, with the plan's budgets as limits.
+blocks, with the plan's budgets as limits, and rows on the retimed DAC code.
+dac_noise refers DAC1's current to the input through Rin,total at the corner
+(an rppd replica of the input resistor plus the 1 kOhm source).
 
 .. list-table:: Loop coefficients and noise budget
    :header-rows: 1
@@ -323,27 +323,27 @@ blocks, with the plan's budgets as limits.
      - Source
    * - ota2_direct_step: step at T/2 over I2 Rz
      - 0.95 to 1.05
-     - 0.963
-     - ff_125
-     - 0.013
+     - 1.038
+     - ss_125
+     - 0.012
      - schematic
    * - ota2_ramp: slope over I2/C2
      - 0.95 to 1.05
-     - 1.026
+     - 1.028
      - ff_125
-     - 0.024
+     - 0.022
      - schematic
    * - full_scale: 4 I1 Rin
      - 0.98 to 1.02 Vpp
-     - 0.982 Vpp
+     - 0.983 Vpp
      - ss_125
-     - 0.002 Vpp
+     - 0.003 Vpp
      - schematic
    * - dac_ratio: I2/I1
      - 0.1659 to 0.1761
-     - 0.1744
-     - ss_125
-     - 0.0017
+     - 0.1748
+     - ff_125
+     - 0.0013
      - schematic
    * - dac1_transition_symmetry, over I1 T
      - <= 3e-4
@@ -353,16 +353,28 @@ blocks, with the plan's budgets as limits.
      - schematic
    * - dac1_noise: in-band estimate as the bit folds it
      - <= 45 nV/rtHz
-     - 41.0 nV/rtHz
+     - 39.9 nV/rtHz
      - ss_125
-     - 4.0 nV/rtHz
+     - 5.1 nV/rtHz
      - schematic, .noise estimate
    * - input_noise: DAC1 with Rin and OTA1
      - <= 55 nV/rtHz
-     - 53.9 nV/rtHz
+     - 53.0 nV/rtHz
      - ss_125
-     - 1.1 nV/rtHz
+     - 2.0 nV/rtHz
      - OTA1 extracted, .noise estimate
+   * - invalid_codes_retiming: D equal to DB at mid-clock, comparator and clocking
+     - 0
+     - 0
+     - every corner
+     - met
+     - schematic
+   * - invalid_codes_wake, _typ, _offset, _agree
+     - 0
+     - 0
+     - where each bench runs
+     - met
+     - transistors, OTA1 extracted
 
 The model's figures at each corner show where the loop runs out of room. k is
 the loop filter's time scale against the plan (C1 R2 over 245 ns), and the
@@ -382,45 +394,46 @@ peaks are the integrators' largest differential outputs, at -6 dBFS and at
      - OTA1 / OTA2 range (V)
    * - tt
      - 0.992
-     - 71.3
-     - -1.5
-     - 0.36 / 0.42
-     - 0.14 / 0.19
+     - 71.2
+     - -1.0
+     - 0.36 / 0.41
+     - 0.14 / 0.17
      - 1.00 / 0.90
    * - ss_m40
      - 1.189
-     - 70.9
+     - 71.8
      - -1.5
      - 0.27 / 0.32
-     - 0.11 / 0.11
+     - 0.12 / 0.11
      - 0.90 / 0.90
    * - ss_125
      - 1.224
-     - 71.2
+     - 71.0
      - -1.5
-     - 0.26 / 0.30
+     - 0.26 / 0.31
      - 0.11 / 0.10
      - 0.80 / 0.79
    * - ff_m40
      - 0.797
      - 62.4
-     - -2.0
-     - 0.70 / 0.75
-     - 0.37 / 0.74
+     - -2.5
+     - 0.69 / 0.75
+     - 0.39 / 0.64
      - 1.00 / 1.00
    * - ff_125
      - 0.821
-     - 63.2
-     - -2.5
-     - 0.64 / 0.65
-     - 0.36 / 0.57
+     - 63.0
+     - -2.0
+     - 0.68 / 0.67
+     - 0.36 / 0.65
      - 1.00 / 0.99
 
 A range of 1.00 V is the end of the gain sweep, so the OTA's real range is at
 least that. At k = 0.80 (ff_m40) the loop filter is fastest and the first
-integrator swings to 0.70 V at -6 dBFS. The SNDR there is 62.4 dB, close to the
+integrator swings to 0.69 V at -6 dBFS. The SNDR there is 62.4 dB, close to the
 63.7 dB that the plan's ideal loop predicted. The binding SNDR row is at the
-slow corners, where the model gives 70.9 dB (ss_m40) and 71.2 dB (ss_125).
+slow corners, where the model gives 71.8 dB (ss_m40) and 71.0 dB (ss_125) with
+DAC1's noise current taken at the density that dac_noise measured.
 
 Test mode
 ---------
@@ -529,8 +542,9 @@ What was run and what was not
 -----------------------------
 
 Run in the sign-off run: every row above at the corners that the row names,
-with OTA1 extracted; the 20 mismatch samples of the offset row; the model bench
-at all five corners and the agree bench at tt; the test-mode logic's two
+with OTA1 extracted; the 20 mismatch samples of the offset row; the retiming
+bench at all five corners; the model bench at all five corners and the agree
+bench at tt; the test-mode logic's two
 Icarus benches and its OpenROAD flow; OTA1's own configuration (DRC, LVS and
 its phase margin alone at five corners); and the four planted faults, which
 the run catches: OTA2's Miller capacitors too small, Rz drawn at half its
@@ -539,10 +553,15 @@ length (spec:sndr), the test counter's window one clock short
 
 Run by hand and recorded in the README: make overload at ff_m40, make crossed
 at nine crossed corners, and make spectrum at tt and ss_125. The overload and
-spectrum transistor runs predate the whole-modulator harness of ee2a800 (1 ns
-step, KLU, DOUT read at the rising edge) and were not run again with it. At
-ss_125 the transistors' in-band floor lies 5.6 dB above the model's, for a
-cause not yet found.
+crossed runs predate the comparator and DAC changes of daad62e and were not run
+again. make spectrum ran with the circuits, decks and harness of daad62e and
+placed each 2,048-clock transistor record among 64 model records. The in-band
+floors lie inside the model's spread at both corners (72nd and 42nd
+percentile). The model is suspect on other figures: at tt the transistors
+carry 1.5 to 2.6 dB more noise from 0.5 to 4 MHz and a higher second harmonic,
+and at ss_125 the record's SNDR (67.9 dB, noise off) lies below every model
+record, set by a third harmonic near -68 dBc that the model cannot make. Both
+causes are open and listed in signoff/pending.
 
 Not run: a layout of any block but OTA1, so the other areas are estimates and
 their wiring is an estimate in the schematics; periodic noise, which ngspice

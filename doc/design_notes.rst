@@ -805,6 +805,27 @@ Comparator held at its balance point by the time step
    tt and ss_125 at the default ones), so the bench runs through
    benches/transient.py, whose rerun at half the step went through each time.
 
+Long records against the model's spread after the repairs
+   make spectrum ran the transistor records at tt and ss_125 with the
+   circuits and decks of daad62e (by hand at c9ee96f, OTA1 extracted). The
+   ss_125 record stopped at 54.7 us with a time step too small on the bench
+   reference's line node and went through when transient.py ran it again at
+   0.5 ns. Set among 64 model records, both in-band floors lie inside the
+   spread (72nd and 42nd percentile), but the model is suspect on other
+   figures. At tt the transistors carry 1.5 to 2.6 dB more noise from 0.5 to
+   4 MHz than the model's mean and a second harmonic of -85.4 dBc, above
+   every model record. The model ran by hand on 32 records each with one
+   parameter moved: 0.3 ns more DAC delay, half of OTA1's bandwidth, 5 % less
+   direct path or 3 % less I1 barely moved the bands, while both integrating
+   capacitors 5 % smaller matched the transistor bands from 1 to 16 MHz
+   within 0.4 dB. The transistor loop filter therefore runs about 5 % faster
+   than the block decks say, for a reason not found. At ss_125 the SNDR,
+   67.9 dB with noise off, lies below every model record. Bin 15 reads
+   -70 dBc with -75 and -77 dBc beside it, the Hann pattern of a coherent
+   tone, so a third harmonic near -68 dBc sets it. The rppd model has no
+   voltage coefficient that could make it, which leaves OTA1 and DAC1 at
+   1.08 V. Both items stay open in signoff/pending.
+
 Real-number model and test-mode logic
 -------------------------------------
 

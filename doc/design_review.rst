@@ -156,14 +156,16 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
        143 nV/rtHz at 1 MHz. Folded by the bit, about 100 nV/rtHz stayed in
        band, which left no margin on the 68 dB SNDR row.
      - high
-     - Cascoded, degenerated mirrors in the bias block and the DAC, and a
-       1.5 MHz RC on each DAC mirror gate, bypassed for 0.25 us after PD
-       falls. The bench reference is a fixed voltage over rppd copied into a
+     - Cascoded, degenerated mirrors in the bias block and the DAC, and an
+       RC on each DAC mirror gate, bypassed for a while after PD falls (since
+       M2 below, 0.9 to 1.0 MHz at ss_125 and a bypass of 0.49 to 0.80 us).
+       The bench reference is a fixed voltage over rppd copied into a
        degenerated, cascoded PMOS mirror, 1.1 pA/rtHz into IBIAS.
      - dac_noise prints the density at 100 kHz, 1 MHz and 16 MHz and the
        in-band estimate. The project rows dac1_noise (at most 45 nV/rtHz)
-       and input_noise (at most 55 nV/rtHz) hold it at ss_125, where the CI
-       run at commit e5b02d5 gave 41.0 and 53.9 nV/rtHz.
+       and input_noise (at most 55 nV/rtHz) hold it at ss_125. The CI run
+       at commit e5b02d5 gave 41.0 and 53.9 nV/rtHz, referred through a fixed
+       10 kOhm, which M2 below corrects.
    * - L3
      - The DAC reference lines ran 5 to 14 % high (full scale about
        1.1 Vpp), DAC2 12 to 26 %, so I2/I1 was 0.19 against 0.171. OTA2's
@@ -247,5 +249,170 @@ ideal continuous-time loop in Python beside it. Eight findings came out of it.
        difference under 3e-4 of I1 T. The CI run at commit e5b02d5 gave
        4.7e-6 (tt) to 2.3e-5 (ff_125). The model takes each corner's
        measured charges. make spectrum runs the 2,048-clock transistor record
-       at tt and ss_125 beside the model; the README records its second
-       harmonic and floor.
+       at tt and ss_125 and places its second harmonic, floor and SNDR in
+       the model's spread over 64 records (M3 below).
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was read again line by line: the model against the
+circuits, the block decks that feed it, every bench behind a signed-off row,
+the test counter and the pending list, with the model bench at ss_125, 40
+model records of the make spectrum length, and two 2,048-clock transistor
+records with the harness of the sign-off run. Five findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model injected DAC1's noise at 1/2.2 of its measured density at
+       ss_125. dac_noise printed the differential output current times
+       10 kOhm, and the conversion handed the model that figure over 2 Rin,
+       while the model refers the current it is given through Rin alone.
+     - medium
+     - measure/blocks.py converts through the bench's own transresistance,
+       the rin_total_ohm that dac_noise prints (dac_noise_current).
+     - tests/test_blocks.py feeds 400 nV/rtHz through the conversion into
+       the model as DAC noise alone and gets the SNDR of the same density at
+       the input within 0.5 dB (58.86 against 58.79 dB, three seeds), where
+       the old factor reads 5.8 dB high. The model bench at every corner in
+       the sign-off run takes DAC1's noise that way (71.0 dB at ss_125 at
+       commit daad62e).
+   * - M2
+     - dac_noise referred DAC1's current to the input through a fixed
+       10 kOhm, where Rin,total is 11.1 kOhm at ss_125. Referred right, the
+       signed-off DAC1 read 45.5 nV/rtHz and the input 57.4 nV/rtHz, over the
+       project rows of 45 and 55.
+     - medium
+     - dac_noise refers through an rppd replica of the input resistor plus
+       the 1 kOhm source at the corner, and a test holds the replica to the
+       drawn resistor. DAC1's noise came down in the circuit: four times the
+       gate filter capacitance with a longer wake-up bypass, stacked bias
+       reference mains for less flicker noise, and wider DAC PMOS mains on
+       more degeneration. Four MOS devices were added.
+     - The project rows dac1_noise and input_noise at ss_125 in the sign-off
+       run: 39.9 and 53.0 nV/rtHz at commit daad62e. The
+       wake, dac_scale, dac_isi, ota2_step and pd rows hold the changed
+       circuit at their corners in the same run.
+   * - M3
+     - make spectrum set one 2,048-clock transistor record against one model
+       record. On records that differ only by up to 1 mV of DC and 0.1 dB of
+       level the model's in-band floor spreads by 10 dB, so one record could
+       not resolve the 3 dB asked of it.
+     - medium
+     - spectrum_model runs the model on 64 such records from a fixed seed and
+       prints the 5th, 50th and 95th percentiles of each figure and the mean
+       noise in five octave bands from 0.5 to 16 MHz. make spectrum places
+       each transistor figure among them (measure.spread) and names the model
+       suspect outside the 5th to 95th percentile or where a band differs by
+       more than 1 dB.
+     - tests/test_spread.py, and make spectrum after the M5 and M2 changes
+       (README, Long records against the model's spread). With the circuits
+       of daad62e the in-band floor lies at the 72nd percentile at tt and the
+       42nd at ss_125, so the 5.6 dB floor difference once listed is gone.
+       The model is still suspect at tt (second harmonic at the 100th
+       percentile, 0.5 to 4 MHz bands 1.5 to 2.6 dB high) and at ss_125 (SNDR
+       below every model record, from a third harmonic near -68 dBc), both
+       open in signoff/pending.
+   * - M4
+     - The model's Verilator build was cached in build/model_cache and shared
+       by the model, agree and spectrum benches at every corner.
+     - low
+     - make verilate builds it into build/model before check, test, model and
+       spectrum. Benches and tests use the binary read-only and fail when it
+       is missing or older than its sources. The logic and flow benches work
+       in their own run folders.
+     - tests/test_modelrun.py (the stamp follows every source, a stale binary
+       is refused, runs use the binary that make built). .ci/run builds it
+       through make check.
+   * - M5
+     - A 2,048-clock record at ss_125 read SNDR 40.4 dB. At clock 1,476 the
+       comparator's input crossed zero while it decided, the NOR latch held Q
+       and QB both high to the retiming edge, and the two retiming flops gave
+       D = DB = 1, an error the loop does not shape.
+     - high
+     - QB is the inverse of Q, so the two flops take complementary inputs
+       whatever the latch holds, and an unresolved decision gives a valid
+       bit. No device was added, and the flops and drivers whose mirror-image
+       paths keep DAC1's transitions symmetric are unchanged. The balance is
+       held by Gear integration at the 1 ns step rather than by vntol, which
+       stays at 100 uV (design notes, Comparator held at its balance point).
+     - The retiming bench crosses zero once a clock at the comparator's
+       decision, 100 clocks from 0.35 ns before the edge to 0.15 ns after: the
+       old comparator gave D = DB at tt and ss_125, the new one at no corner.
+       Every whole-modulator bench prints invalid_codes, and project rows hold
+       it at 0 for retiming, wake, typ, offset and agree wherever they run.
+       The ss_125 record with the new comparator read 69.2 dB with no invalid
+       code (by hand at 9cad312), and 67.9 dB with no invalid code after the
+       DAC changes (c9ee96f, M3). dac1_transition_symmetry holds at every
+       corner.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's trim mode and decimation filter were read by a reviewer who had no
+part in them, working from the specification and the plan with small Python
+calculations. The plan now carries each fix. Neither the trim mode nor the
+filter is built yet, so nothing covers these findings today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - C2's trim units with a plate on OTA2's output sit across the whole C2
+       and Rz branch. The direct step at T/2 falls to 0.57 of I2 Rz at the
+       largest code, and the ideal loop loses 7 dB at -6 dBFS (66.1 dB at
+       k = 1).
+     - high
+     - C2's units switch between VG2 and the node between C2 and Rz, so Rz
+       and Cf stay in series with the whole bank, and Cf is sized again with
+       the switches on VG2.
+     - Not yet covered: the trim bank is not built. ota2_step and ota2_loop
+       at the code extremes will cover it.
+   * - N2
+     - A half-band FIR cannot correct the CIC's droop: with
+       H(f) + H(fs/2 - f) = 1, lifting 250 kHz by 0.9 dB leaves 19.3 dB of
+       rejection at 750 kHz.
+     - high
+     - The last stage is a general linear-phase FIR decimating by 2 that
+       carries the droop correction.
+     - Not yet covered: the decimation filter is not built.
+   * - N3
+     - A fourth-order CIC by 16 gives 68.3 dB at 1.75 MHz, the edge of the
+       first band that folds into 0 to 250 kHz, and no later stage removes it.
+     - medium
+     - A fourth-order CIC by 8 (93.5 dB at 3.75 MHz), a half-band FIR by 2 and
+       the droop-correcting FIR by 2.
+     - Not yet covered: the decimation filter is not built.
+   * - N4
+     - With one code chosen at 27 C, k at the slow corners moves from 1.189
+       (-40 C) to 1.224 (125 C), and no 4-bit code keeps both ends within
+       0.97 to 1.03.
+     - medium
+     - The residual row follows the LSB and the temperature span: trimmed k
+       within 0.95 to 1.05 for a 3-bit bank, with the trimmed SNDR as the
+       gate.
+     - Not yet covered: the trim search is not built. A unit test of the
+       code picker at k = 1.189 and 1.224 will cover it.
+   * - N5
+     - The modulator holds about 325 MOS devices and 88 % of a
+       whole-modulator run's CPU is device evaluation. A 4-bit bank of 56
+       devices would add about 17 % and take CI past 120 minutes on 2 cores.
+     - medium
+     - A 3-bit bank with two devices a unit (about 24). Each step states its
+       device count, its CPU seconds a clock and the measured 2-core CI time.
+     - Not yet covered for the bank. The README's CI section states the
+       device count (doc/devices.py), the CPU seconds a clock and the 2-core
+       time of the last clean-clone run.

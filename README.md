@@ -52,31 +52,28 @@ doc/datasheet.rst gives its ports and the whole datasheet.
 ## Results
 
 Every figure in this section comes from one sign-off run, `make check` through
-.ci/run on a clean clone of commit ee2a800 (report in
-build/signoff/ishwake/report.json), unless a run is named as made by hand. Two
-later clean-clone runs, at 17e3d9f (signoff at seven jobs) and at fb7c4f0 (the
-last code change), gave every figure of the specification's table again to the
-last digit. OTA1
+.ci/run on a clean clone of commit daad62e, restricted to two cores (report in
+build/signoff/ishwake/report.json), unless a run is named as made by hand. OTA1
 runs as drawn: Magic's extraction of build/layout/ota1.gds, reduced by
-layout/merge.py. The other blocks are schematics with estimated wire capacitance,
-and the kit's standard cells carry the capacitance of their own layout. Rows on
-the model come from the real-number model with parameters from that run's block
-simulations at the same corner.
+layout/merge.py. The other blocks are schematics with estimated wire
+capacitance, and the kit's standard cells carry the capacitance of their own
+layout. Rows on the model come from the real-number model with parameters from
+that run's block simulations at the same corner.
 
 | row | limit | worst | at | margin | source |
 |---|---|---|---|---|---|
-| wake: density step between the windows from 2 us after PD falls, +0.25 FS | <= 0.02 | 0.0078 | tt, ff_m40 | 0.012 | transistors, OTA1 extracted |
-| function_every_corner: second window against 0.625 | <= 0.03 | 0.0078 | ff_m40 | 0.022 | transistors, OTA1 extracted |
-| function_typical: sine-fit SINAD, -6 dBFS, 512 clocks | >= 30 dB | 39.08 dB | tt | 9.08 dB | transistors, OTA1 extracted |
-| active_power | <= 2.0 mW | 1.25 mW | tt | 0.75 mW | transistors, OTA1 extracted |
-| powerdown_current | <= 10 uA | 2.51 uA | ff_125 | 7.49 uA | transistors, OTA1 extracted |
-| offset: mean +/- 3 sigma, 20 samples | <= 12 mV | -3.72 to +2.74 mV | tt | 8.28 mV | transistors with mismatch |
+| wake: density step between the windows from 2 us after PD falls, +0.25 FS | <= 0.02 | 0.0039 | tt, ss_m40, ss_125, ff_m40 | 0.016 | transistors, OTA1 extracted |
+| function_every_corner: second window against 0.625 | <= 0.03 | 0.0039 | ss_m40, ff_125 | 0.026 | transistors, OTA1 extracted |
+| function_typical: sine-fit SINAD, -6 dBFS, 512 clocks | >= 30 dB | 41.91 dB | tt | 11.91 dB | transistors, OTA1 extracted |
+| active_power | <= 2.0 mW | 1.26 mW | tt | 0.74 mW | transistors, OTA1 extracted |
+| powerdown_current | <= 10 uA | 2.61 uA | ff_125 | 7.39 uA | transistors, OTA1 extracted |
+| offset: mean +/- 3 sigma, 20 samples | <= 12 mV | -2.25 to +2.15 mV | tt | 9.75 mV | transistors with mismatch |
 | ota1_phase_margin | >= 55 deg | 57.5 deg | ff_m40 | 2.5 deg | OTA1 extracted, in its integrator |
 | ota1_cmfb_phase_margin | >= 45 deg | 120.8 deg | ss_125 | 75.8 deg | OTA1 extracted, in its integrator |
 | ota1_gain over +/-0.5 V out | >= 55 dB | 67.2 dB | ss_m40 | 12.2 dB | OTA1 extracted, R2 load |
 | ota2_phase_margin | >= 45 deg | 56.7 deg | ff_125 | 11.7 deg | schematic, in its integrator |
 | ota2_cmfb_phase_margin | >= 45 deg | 69.5 deg | ff_m40 | 24.5 deg | schematic, in its integrator |
-| sndr: -6 dBFS in 250 kHz, worst of three tones | >= 68 dB | 70.9 dB | ss_m40 | 2.9 dB | model, parameters from the corner's block runs |
+| sndr: -6 dBFS in 250 kHz, worst of three tones | >= 68 dB | 71.0 dB | ss_125 | 3.0 dB | model, parameters from the corner's block runs |
 | model_agreement: 512-clock density at -0.5, 0, +0.5 FS | <= 0.02 | 0.0020 | tt | 0.018 | transistors against the model |
 | logic_bench: failures | 0 | 0 | tt | met | Icarus, RTL around the model |
 | logic_checks: compared counts | >= 4 | 8 | tt | 4 | Icarus, RTL around the model |
@@ -87,30 +84,56 @@ simulations at the same corner.
 | flow_hold_slow | >= 0 ns | 0.435 ns | slow | 0.435 ns | OpenSTA, routed, 5 % derate |
 | flow_setup_fast | >= 0 ns | 12.87 ns | fast | 12.87 ns | OpenSTA, routed, 5 % derate |
 | flow_hold_fast | >= 0 ns | 0.183 ns | fast | 0.183 ns | OpenSTA, routed, 5 % derate |
-| sndr_stretch | >= 72 dB | 62.4 dB | ff_m40 | -9.6 dB (missed at every corner, 71.3 at tt) | model |
-| msa_stretch: largest stable sine | >= -2 dBFS | -2.5 dBFS | ff_125 | -0.5 dB (missed at ff_125 only) | model |
+| sndr_stretch | >= 72 dB | 62.4 dB | ff_m40 | -9.6 dB (missed at every corner, 71.8 at ss_m40) | model |
+| msa_stretch: largest stable sine | >= -2 dBFS | -2.5 dBFS | ff_m40 | -0.5 dB (missed at ff_m40 only) | model |
 
-The typ SINAD read 42.97 dB in the run at e5fa6e7, with a 0.5 ns step and a
-kit flop on DOUT. The same deck with the present harness at a 0.5 ns step gave
-40.01 dB (by hand), and moving the first sample by up to two clocks moves each
-record's figure by 1 to 2 dB, so the difference is mostly the record's bit
-pattern, which parts from the earlier one after clock 27 (design notes,
-Benches).
+The sign-off verdict is `SIGNOFF PASS`. Every row of the specification is met,
+and the stretch rows, which gate nothing, are missed at the fast corners, where
+the loop filter runs at k = 0.80 to 0.82. signoff/pending lists them with the
+CPU time, the time-step stops and what the long records found (below). OTA1's
+own configuration also gives `SIGNOFF PASS`, and the run caught all five planted
+faults (three in this configuration, two in OTA1's).
 
-The sign-off verdict is `SIGNOFF PASS`. Every row of the specification is met, and the stretch rows, which gate nothing, are missed: the model reaches 71.3 dB at tt and 62.4 to 63.2 dB at the fast corners against 72 dB, and its MSA is -2.5 dBFS at ff_125. signoff/pending lists them with the CPU time and the time-step stops. OTA1's own configuration also gives `SIGNOFF PASS`, and the run caught all five planted faults (three in this configuration, two in OTA1's).
+The typ SINAD moved from 39.08 dB (sign-off run at ee2a800) to 41.91 dB. Neither
+record holds an invalid DAC code, and the comparator change alone gave 40.51 dB
+on the same deck (by hand at 37243d1). A record of 512 clocks moves by 1 to
+2 dB with its bit pattern, which every change to the loop redraws (design notes,
+Benches). The offset's 3 sigma fell from 3.2 to 2.2 mV with the changes to the bias
+block and the DACs.
 
 The project's own configuration adds rows on the loop coefficients that the model
-takes from the blocks, with the plan's budgets as limits:
+takes from the blocks, with the plan's budgets as limits, and rows on the
+retimed DAC code:
 
 | row | limit | worst | at | margin | source |
 |---|---|---|---|---|---|
-| ota2_direct_step: step at T/2 over I2 Rz | 0.95 to 1.05 | 0.963 | ff_125 | 0.013 | schematic |
-| ota2_ramp: slope over I2/C2 | 0.95 to 1.05 | 1.026 | ff_125 | 0.024 | schematic |
-| full_scale: 4 I1 Rin | 0.98 to 1.02 Vpp | 0.982 Vpp | ss_125 | 0.002 Vpp | schematic |
-| dac_ratio: I2/I1 | 0.1659 to 0.1761 | 0.1744 | ss_125 | 0.0017 | schematic |
+| ota2_direct_step: step at T/2 over I2 Rz | 0.95 to 1.05 | 1.038 | ss_125 | 0.012 | schematic |
+| ota2_ramp: slope over I2/C2 | 0.95 to 1.05 | 1.028 | ff_125 | 0.022 | schematic |
+| full_scale: 4 I1 Rin | 0.98 to 1.02 Vpp | 0.983 Vpp | ss_125 | 0.003 Vpp | schematic |
+| dac_ratio: I2/I1 | 0.1659 to 0.1761 | 0.1748 | ff_125 | 0.0013 | schematic |
 | dac1_transition_symmetry, over I1 T | <= 3e-4 | 2.3e-5 | ff_125 | 2.8e-4 | schematic |
-| dac1_noise: in-band estimate as the bit folds it | <= 45 nV/rtHz | 41.0 nV/rtHz | ss_125 | 4.0 nV/rtHz | schematic, .noise estimate |
-| input_noise: DAC1 with Rin and OTA1 | <= 55 nV/rtHz | 53.9 nV/rtHz | ss_125 | 1.1 nV/rtHz | OTA1 extracted, .noise estimate |
+| dac1_noise: in-band estimate as the bit folds it, referred through Rin,total at the corner | <= 45 nV/rtHz | 39.9 nV/rtHz | ss_125 | 5.1 nV/rtHz | schematic, .noise estimate |
+| input_noise: DAC1 with Rin and OTA1 | <= 55 nV/rtHz | 53.0 nV/rtHz | ss_125 | 2.0 nV/rtHz | OTA1 extracted, .noise estimate |
+| invalid_codes_retiming: D equal to DB, comparator and clocking | 0 | 0 | every corner | met | schematic |
+| invalid_codes_wake, _typ, _offset, _agree | 0 | 0 | where each bench runs | met | transistors, OTA1 extracted |
+
+invalid_codes counts the clocks in which the retimed D and DB, which drive both
+DACs, are equal at the rising clock edge, half a clock from the retiming edge.
+Every whole-modulator bench prints it. pd has no such row, because in
+power-down both flops are held reset and D = DB = 0 by design. The retiming
+bench drives the comparator and clocking with an input that crosses zero once
+a clock at 1 mV/ns, 5 ps later against the clock edge each time, so that the
+comparator meets its balance point. With the comparator of 4333e58 it gave
+D = DB at tt and ss_125. QB is now the inverse of Q, so an unresolved decision
+gives a valid bit (design notes, Unresolved decision retimed as D = DB).
+
+dac_noise now refers DAC1's current through Rin,total at the corner, from an
+rppd replica of the input resistor plus the 1 kOhm source (11.1 kOhm at
+ss_125), in place of a fixed 10 kOhm. Referred that way the design of
+a68d6c9 read 45.5 and 57.4 nV/rtHz. Larger gate filter capacitors with a longer
+wake-up bypass, stacked bias reference mains and more degeneration in the DAC
+brought DAC1 down to 39.9 nV/rtHz (design notes, DAC1 noise over budget once
+referred at the corner).
 
 ### Real-number model
 
@@ -118,21 +141,25 @@ model/ishwake_model.sv steps both integrators 32 times a clock through Rin, C1,
 Rg, R2, C2 and Rz at the corner, with single-pole OTAs that clip at their
 measured output range, DAC currents for either bit, DAC1's measured charge per
 transition, the retiming delay and noise sequences shaped to the .noise
-densities. The model bench (benches/model.py) first runs nine block decks at
-the same corner (the passives, DAC currents, dac_isi, both OTAs' gain sweeps and
-loops, ota2_step and dac_noise), writes params.txt, and runs the model in
-Verilator: the worst SNDR of three -6 dBFS tones over 2^16 clocks, and the
-largest stable amplitude (MSA), defined in measure/modelrun.py as the last
-level of a 0.5 dB sweep from -6 dBFS at which neither integrator reaches its
-OTA's range and the SNDR is within 6 dB of the best below it.
+densities. DAC1's noise current is the density that dac_noise prints over the
+Rin,total that the same deck prints, so the model injects the current the bench
+measured. `make verilate` builds the model with Verilator into build/model, and
+every bench and test runs that binary and fails when it is missing or older
+than its sources. The model bench (benches/model.py) first runs nine block
+decks at the same corner (the passives, DAC currents, dac_isi, both OTAs' gain
+sweeps and loops, ota2_step and dac_noise), writes params.txt, and runs the
+model: the worst SNDR of three -6 dBFS tones over 2^16 clocks, and the largest
+stable amplitude (MSA), defined in measure/modelrun.py as the last level of a
+0.5 dB sweep from -6 dBFS at which neither integrator reaches its OTA's range
+and the SNDR is within 6 dB of the best below it.
 
 | corner | k | SNDR at -6 dBFS (dB) | MSA (dBFS) | int1 peak at -6 / -2 dBFS (V) | int2 peak at -6 / -2 dBFS (V) | OTA1 / OTA2 range (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.992 | 71.3 | -1.5 | 0.36 / 0.42 | 0.14 / 0.19 | 1.00 / 0.90 |
-| ss_m40 | 1.189 | 70.9 | -1.5 | 0.27 / 0.32 | 0.11 / 0.11 | 0.90 / 0.90 |
-| ss_125 | 1.224 | 71.2 | -1.5 | 0.26 / 0.30 | 0.11 / 0.10 | 0.80 / 0.79 |
-| ff_m40 | 0.797 | 62.4 | -2.0 | 0.70 / 0.75 | 0.37 / 0.74 | 1.00 / 1.00 |
-| ff_125 | 0.821 | 63.2 | -2.5 | 0.64 / 0.65 | 0.36 / 0.57 | 1.00 / 0.99 |
+| tt | 0.992 | 71.2 | -1.0 | 0.36 / 0.41 | 0.14 / 0.17 | 1.00 / 0.90 |
+| ss_m40 | 1.189 | 71.8 | -1.5 | 0.27 / 0.32 | 0.12 / 0.11 | 0.90 / 0.90 |
+| ss_125 | 1.224 | 71.0 | -1.5 | 0.26 / 0.31 | 0.11 / 0.10 | 0.80 / 0.79 |
+| ff_m40 | 0.797 | 62.4 | -2.5 | 0.69 / 0.75 | 0.39 / 0.64 | 1.00 / 1.00 |
+| ff_125 | 0.821 | 63.0 | -2.0 | 0.68 / 0.67 | 0.36 / 0.65 | 1.00 / 0.99 |
 
 A range of 1.00 V is the end of the gain sweep, so the real range is at least that.
 
@@ -140,43 +167,69 @@ A test holds the model against an independent calculation: with noise off,
 ideal OTAs and the plan's values (k = 1), its SQNR at -6 dBFS agrees with
 pydsm's simulation of the plan's discrete-time equivalent within 1.5 dB (72.9
 against 73.1 dB, means of three tones), and with the resonator's sign reversed
-the model loses 8.5 dB, so the test can tell.
+the model loses 8.5 dB, so the test can tell. Another feeds 400 nV/rtHz through
+the DAC noise conversion into the model as DAC noise alone and gets the SNDR of
+the same density at the input within 0.5 dB (58.86 against 58.79 dB), where the
+old conversion, which handed the model 1/2.2 of the measured density at ss_125,
+reads 5.8 dB high.
 
 The agree bench runs the transistors at -0.5, 0 and +0.5 FS for 512 clocks
 each, side by side, and the model at the same inputs with the same run's tt
-parameters: the densities are 0.2520, 0.5020 and 0.7480 on transistors against 0.2520, 0.5000 and 0.7500 in the model, 0.0020 apart at most (one count in 512), with no run that had to be repeated at the finer step. The bench took 2,800 CPU seconds, block decks and model included.
+parameters: the densities are 0.2520, 0.5020 and 0.7461 on transistors against
+0.2520, 0.5000 and 0.7480 in the model, 0.0020 apart at most (one count in
+512), with no invalid code and no run that had to be repeated at the finer
+step. The bench took 2,629 CPU seconds, block decks and model included.
 
-`make spectrum` runs the whole modulator for 2,048 clocks with a -6 dBFS tone
-of 5 cycles (78.125 kHz) at tt and ss_125, and the model on the same tone,
-length and window with its noise off. It is not in CI.
+### Long records against the model's spread
 
-| corner | record | second harmonic (dBc) | in-band floor, signal over floor (dB) | SNDR with harmonics (dB) | CPU |
+One 2,048-clock record cannot be compared with one model record: on records
+that differ only by up to 1 mV of DC and 0.1 dB of level the model's in-band
+floor spreads by about 10 dB. `make spectrum` therefore runs the whole
+modulator for 2,048 clocks with a -6 dBFS tone of 5 cycles (78.125 kHz) at tt
+and ss_125, and the model, with the same corner's block-deck parameters and its
+noise off (a transient has none), on 64 records of the same tone, length and
+settling from a fixed seed. measure.spread then places each transistor figure
+among the model's records (the share of records below it) and sets the
+transistors' noise in five octave bands from 0.5 to 16 MHz against the model's
+mean. The model is named suspect where a figure lies outside the 5th to 95th
+percentile or a band differs by more than 1 dB. It is not in CI.
+
+The transistor records ran by hand at c9ee96f, whose circuits and decks are
+those of daad62e (OTA1 extracted, harness of the sign-off run):
+
+| corner | figure | transistors | model 5th / 50th / 95th | place |
+|---|---|---|---|---|
+| tt | second harmonic (dBc) | -85.4 | -97.1 / -92.1 / -87.8 | 100 % |
+| tt | in-band floor, signal over floor (dB) | 76.0 | 71.1 / 74.5 / 80.3 | 72 % |
+| tt | SNDR with harmonics (dB) | 69.6 | 70.3 / 72.6 / 77.3 | 1.6 % |
+| ss_125 | second harmonic (dBc) | -94.6 | -93.2 / -87.3 / -81.8 | 3.1 % |
+| ss_125 | in-band floor, signal over floor (dB) | 76.0 | 71.7 / 76.4 / 79.7 | 42 % |
+| ss_125 | SNDR with harmonics (dB) | 67.9 | 68.8 / 72.2 / 77.0 | 0 % |
+
+| corner | 0.5-1 MHz | 1-2 MHz | 2-4 MHz | 4-8 MHz | 8-16 MHz |
 |---|---|---|---|---|---|
-| tt | transistors | -90.3 | 75.6 | 66.3 | 3,460 s, 1.66 s a clock |
-| tt | model, noise off | -96.3 | 72.7 | 70.2 | under 10 s |
-| ss_125 | transistors | -86.5 | 72.4 | 69.4 | 4,350 s, 2.09 s a clock |
-| ss_125 | model, noise off | -90.5 | 78.0 | 70.8 | under 10 s |
+| tt, transistors against the model's mean (dB) | +2.6 | +1.6 | +1.5 | +0.5 | -0.3 |
+| ss_125, transistors against the model's mean (dB) | -1.7 | +1.9 | -0.1 | +0.9 | -0.1 |
 
-The second harmonic reads the power in its three FFT bins, floor included.
-Neither record shows a second harmonic clearly above its floor, so those bins
-read near the floor, which in the tt record scatters from -85 to -102 dBc from
-bin to bin. That, not a harmonic, is the 6 dB between model and transistors at
-tt, and model and transistors are within 4 dB at ss_125. The floors agree
-within 2.9 dB at tt, the transistors being the quieter, but at ss_125 the
-transistors' floor is 5.6 dB above the model's. Its cause was not found. The
-model leaves out OTA slew and nonlinearity, DAC2's transition charge and the
-comparator's decision time, and the difference stays open in signoff/pending.
-The bins that the SNDR counts as the third and fourth harmonics (14 to 16) sit
-at the band edge, where the shaped quantization noise rises, and they set the
-SNDR of the transistor records. Both transistor records predate the harness of
-ee2a800 (1 ns step, KLU, DOUT read at the rising edge in place of a bench flop)
-and were not run again with it. The tt record was run by hand with a 1 ns step
-and the transistor reference. The ss_125 record ran with the harness of e5fa6e7
-(0.5 ns step, a bench flop on DOUT) after three earlier
-attempts stopped with a time step too small: at 40.4 us on clk (1 ns step), at
-12.7 us on the bench reference's diode node (with its level shift made by a
-bench source), and at 64.3 us on the IBIAS pin (behavioural reference, gmin
-1e-10 S).
+Neither record holds an invalid code. The ss_125 record stopped once with a
+time step too small at 54.7 us and went through at 0.5 ns. The tt record took
+3,714 CPU s (1.79 s a clock) and the ss_125 record 7,267 CPU s with the stopped
+run.
+
+The in-band floors lie well inside the model's spread at both corners, so the
+5.6 dB floor difference once listed for ss_125 is gone. The model is still
+suspect on other figures, and both are listed in signoff/pending. At tt the
+transistors carry more noise from 0.5 to 4 MHz and a higher second harmonic.
+Model runs with both integrating capacitors 5 % smaller (k of 0.94 instead of
+0.99, 32 records by hand) match the transistor bands from 1 to 16 MHz within
+0.4 dB, so the
+transistor loop filter behaves as if it were about 5 % faster than the block
+decks say. At ss_125 the SNDR lies below every model record although the floor
+is at the 42nd percentile. Bin 15, the third harmonic, reads -70 dBc with its
+two neighbours at -75 and -77 dBc, the pattern that a coherent tone makes under
+the Hann window, so the record carries a third harmonic near -68 dBc that the
+model, linear but for the OTAs' clipping, cannot make. Its cause has not been
+found. These are single records, which show a gross difference only.
 
 ### Test-mode logic
 
@@ -235,7 +288,8 @@ with that of ee2a800.
 `make crossed` ran each block's shortest bench at nine crossed corners (slow
 transistors against low-R, low-C passives, fast ones against high, fast at
 1.08 V and 125 C, and sf and fs). Every row was met after OTA1's common-mode
-capacitors were doubled. doc/design_notes.rst holds the table.
+capacitors were doubled. doc/design_notes.rst holds the table. Neither target
+was run again after the comparator and DAC changes of daad62e.
 
 
 ## Getting started
@@ -253,9 +307,11 @@ requirements.txt):
 | `make extract` | extracts OTA1 and reduces the netlist into build/extracted |
 | `make typ` | the whole modulator at tt with a -6 dBFS sine |
 | `make wake CORNER=ss_m40` | the wake-up bench at one corner; `make corners` runs all five |
+| `make verilate` | builds the real-number model with Verilator into build/model, which every model run uses read-only |
 | `make model CORNER=ss_125` | the block decks and the real-number model at one corner |
 | `make testmode` | the test-mode logic's Icarus benches and its OpenROAD flow |
-| `make spectrum` | the 2,048-clock transistor and model spectra at tt and ss_125, not in CI |
+| `make spectrum` | the 2,048-clock transistor record at tt and ss_125 placed in the model's spread over 64 records, not in CI |
+| `make spread` | that placement alone, on the run folders of earlier runs |
 | `make overload` | overload and recovery at ff_m40, not in CI |
 | `make crossed` | every block bench at the crossed corners, not in CI |
 | `make plots` | the datasheet's curves from the last sign-off run |
@@ -277,33 +333,33 @@ are those in signoff/pending.
 ## CI time
 
 CI runs `make check` through .ci/run. The last clean-clone run, at commit
-fb7c4f0 with an empty HOME on 8 cores (signoff at -j 6), passed in 46.1
-minutes, of which make check took 2,763 s, and took 12,557 CPU seconds (user)
-with 92 s of system time. Its 30 whole-modulator runs took about 10,600 CPU seconds,
-at 1.75 to 2.43 CPU seconds a clock, with no stop and no rerun. On 2 cores that
-run would take about 108 minutes, within the 120 minutes that CI allows but
-close to them. Its whole-modulator decks are those of the run at ee2a800 below,
-which took 18 % less CPU time for the same decks: CPU seconds on this machine
-scatter that much with what else its host runs.
+daad62e with an empty HOME and restricted to two cores (`taskset -c 0,1`,
+signoff at -j 2), passed in 98.6 minutes, of which make check took 5,911 s,
+and took 11,303 CPU seconds (user) with 74 s of system time: the layout, the
+extraction, the model's build, the tests, both sign-off configurations and
+their five faults. That is under the 12,000 CPU seconds that keep CI inside
+120 minutes on a 2-core machine, with 21 minutes to spare there.
 
-At commit ee2a800 on a clean clone with 8
-cores (signoff at -j 6), .ci/run took 39.0 minutes, of which make check took
-2,338 s, and 10,941 CPU seconds (user) with 76 s of system time, the layout,
-the extraction, the tests and OTA1's own sign-off included. Its 30
+The modulator holds 329 MOS devices as a whole-modulator run evaluates them
+(`python3 doc/devices.py`, OTA1 extracted and every kit cell counted): bias 47,
+OTA1 and the first integrator 43, OTA2 and the second integrator 44, comparator
+27, the two DACs 64 and clocking 104. The DAC1 noise repair added four (a
+second stacked main in each bias reference and a pull-up in each DAC's wake-up
+delay), and the complementary retiming none. In that run the 30
 whole-modulator runs (five wake, typ, 20 offset samples, pd and the three agree
-runs) simulated 5,690 clocks in 9,050 CPU seconds, at 1.32 to 2.29 CPU seconds
-a clock, with no stop and so no rerun. The agree bench took 2,800 CPU seconds
-and each model bench about 100 s of block decks and 6 s of model runs. That is
-the best total so far. The sign-off is over the 10,000 CPU seconds it must stay
-under, by 9 % at best and 26 % in the last run, and over the 30 minutes on 8
-cores that this implies: signoff starts
-the benches in the order of the specification's rows, so the agree bench's
-three transistor runs, 15 minutes of the wall time, start after the wake, typ
-and offset runs. signoff/pending records that and the four attempts. The
-previous run, at e5fa6e7 with a 0.5 ns step, the sparse solver and a kit flop on
-DOUT, took 13,280 CPU seconds and 48.6 minutes. A run at 17e3d9f with signoff
-at -j 7 took 12,471 CPU seconds and 42.2 minutes, so the Makefile stays at
-three quarters of the cores.
+runs) simulated 5,610 clocks in 9,346 CPU seconds, at 1.12 to 1.92 CPU seconds
+a clock, with no stop and so no rerun. The agree bench took 2,629 CPU seconds,
+the retiming bench 382 CPU seconds at its five corners, and each model bench
+about 110 to 150 s, almost all of it block decks.
+
+The whole sign-off is still over the 10,000 CPU seconds that the plan set for
+30 minutes on 8 cores, and signoff/pending keeps that row with its four
+attempts. The earlier clean-clone runs on 8 cores took 39.0 minutes and 10,941
+CPU seconds (ee2a800, the best so far) and 46.1 minutes and 12,557 CPU seconds
+(fb7c4f0, the same decks): CPU seconds on this machine scatter by up to 18 %
+with what else its host runs. The run at daad62e was not repeated on 8 cores.
+The Makefile runs signoff on three quarters of the cores, because a run at
+17e3d9f with seven jobs on eight cores took 14 % more CPU seconds.
 
 ## Repository
 
@@ -315,7 +371,7 @@ three quarters of the cores.
 | rtl | the test-mode counter |
 | flow | the test-mode counter's OpenROAD flow settings, constraints and timing script |
 | benches | ngspice decks, one a bench, the harness and reference they share, the command that runs each whole-modulator deck (transient.py), the command benches (model, agree, logic, flow) and the crossed corners |
-| measure | Python measurements: bitstream density, sinc3 decimation, sine-fit SINAD, offset, overload, phase margin, spectra, the block parameters and the model runs |
+| measure | Python measurements: bitstream density, sinc3 decimation, sine-fit SINAD, offset, overload, invalid DAC codes, phase margin, spectra and their spread, the block parameters and the model runs |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest tests, the logic testbenches, their cases, and planted faults |
-| doc | datasheet, design review, design notes, the curves and their generators |
+| doc | datasheet, design review, design notes, the curves and their generators, the device count (devices.py) |
