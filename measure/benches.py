@@ -9,7 +9,7 @@ from .loop import phase_margin
 from .offset import corrected_input, window_length
 from .sinad import sinad_db
 from .sinc3 import sinc3_decimate, sinc3_mean
-from .spectrum import tone_spectrum
+from .spectrum import octave_bands, tone_spectrum
 from .stream import (MeasurementError, density_to_input, read_columns, sample_bits,
                      window_densities)
 
@@ -116,7 +116,6 @@ def typ_figures(stream_path, first_sample, clocks, cycles_per_clock, decimation,
 
 def spectrum_figures(stream_path, first_sample, clocks, cycles, band_bins, threshold):
     """Second harmonic, in-band floor and octave bands of a long record with a coherent tone."""
-    from .spectrum import octave_bands
     bits = stream_bits(stream_path, first_sample, clocks, threshold)
     return {**tone_spectrum(bits, cycles, band_bins), **octave_bands(bits, cycles, PERIOD)}
 
