@@ -30,11 +30,13 @@ verilate: $(MODEL_BINARY)
 $(MODEL_BINARY): $(MODEL_SOURCES) | $(VENV)/.done
 	$(PYTHON) -m measure.modelrun --compile
 
-# OTA1 drawn from the kit's device generators into build/layout/ota1.gds
+# OTA1 drawn from the kit's device generators into build/layout/ota1.gds, then
+# held to the latch-up rule LU.b part by part, which the kit's deck reads per shape
 layout:
 	rm -f build/layout/ota1.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota1.tcl </dev/null
 	test -s build/layout/ota1.gds
+	klayout -b -r layout/latchup.py -rd gds=build/layout/ota1.gds
 
 # OTA1 extracted, with its parallel fingers merged for the whole-modulator runs
 extract: layout

@@ -456,7 +456,9 @@ fast corners with a 5 % derate on cells and nets.
 Area
 ----
 
-OTA1 is drawn: 153.4 um by 148.6 um, 22,795 um2. The other blocks are not
+OTA1 is drawn: 153.4 um by 148.6 um, 22,795 um2. Every part of its N+Activ in
+the substrate lies within 11.51 um of a substrate tie (LU.b allows 20 um;
+``make layout`` checks it part by part). The other blocks are not
 drawn, so their areas are estimates: the sum of each block's device areas
 with their enclosures, times the ratio that OTA1's layout reached over its own
 devices (1.62). The comparator and clocking are so small that wiring, not
@@ -550,6 +552,9 @@ its phase margin alone at five corners); and the four planted faults, which
 the run catches: OTA2's Miller capacitors too small, Rz drawn at half its
 length (spec:sndr), the test counter's window one clock short
 (spec:logic_bench), and OTA1's missing via (in OTA1's configuration).
+
+Run by make check before the sign-off: the pytest tests, and OTA1's latch-up
+tie check (LU.b read part by part) each time the layout is drawn.
 
 Run by hand and recorded in the README: make overload at ff_m40, make crossed
 at nine crossed corners, and make spectrum at tt and ss_125. The overload and

@@ -312,6 +312,16 @@ Common-mode loop unstable again at ss_bcs_m40
    deg at ss_bcs_m40 (benches/crossed.toml), 136.7 and 57.6 deg at ff_m40, and
    128.9 and 67.5 deg at ss_m40, and ota1_gain gives 67.2 dB at ss_m40.
 
+Input pairs beyond the substrate ties' reach (LU.b)
+   The substrate tie rows ran below the bias row and above the cascodes,
+   44.8 um apart, which left the lower half of the pair's upper row (XM12E)
+   and of the CMFB pair (XMC12) up to 22.1 um from a tie, against the 20 um of
+   LU.b. The kit's KLayout deck did not flag them: it judges each N+Activ
+   shape as a whole, and both devices come within 20 um of a tie at their top
+   edge. A tie row now runs between the pair's two rows, in the 2.5 um gap
+   between their gate contacts, and the farthest N+Activ lies 11.51 um from a
+   tie. layout/latchup.py reads the rule part by part in ``make layout``.
+
 Second OTA and integrator
 -------------------------
 

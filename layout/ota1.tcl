@@ -141,6 +141,7 @@ set yB 11.5
 set yT1 15.5
 set yC 19.0
 set yD 28.5
+set yTP 34.75
 set yE 41.0
 set yF 53.5
 set yT2 60.3
@@ -418,8 +419,10 @@ foreach name {XM1CA XM2C XM1CB} {
 hwire metal1 [expr {$yF + 5.45}] [gate XM1CA 0] $xVBC 0.3
 stack $xVBC [expr {$yF + 5.45}] 1 3
 
-# substrate ties
-foreach y [list $yT0 $yT1 $yT2] {
+# substrate ties. The row between the pair's two rows keeps every part of
+# N+Activ within 20 um of a tie (LU.b): rows T1 and T2 alone leave the lower
+# half of the pair's upper row up to 22 um from both.
+foreach y [list $yT0 $yT1 $yTP $yT2] {
     ptie -24.6 [expr {$y == $yT0 ? 21.0 : 24.6}] $y
     stack [expr {-$xVSS}] $y 1 3
     stack $xVSS $y 1 3

@@ -271,6 +271,11 @@ OTA1 is drawn in 153.4 um by 148.6 um (22,795 um2). `signoff run
 signoff/ota1.toml` holds it to zero DRC errors, an LVS match and a phase margin
 of at least 55 deg on its own at five corners (58.1 deg at ff_m40 up to 69.9 deg
 at ss_125 in the CI run), and catches both of its planted faults.
+`make layout` also holds it to the kit's latch-up rule LU.b read part by part
+(layout/latchup.py): every part of N+Activ in the substrate lies within 20 um
+of a substrate tie. The kit's KLayout deck judges each N+Activ shape as a
+whole, so it would pass a long device with only one end near a tie. In the
+layout as drawn the farthest part lies 11.51 um from a tie.
 
 ![OTA1 layout](doc/ota1_layout.png)
 
@@ -303,7 +308,7 @@ requirements.txt):
 
 | target | what it does |
 |---|---|
-| `make layout` | draws OTA1 with Magic into build/layout/ota1.gds |
+| `make layout` | draws OTA1 with Magic into build/layout/ota1.gds and checks its substrate ties against LU.b, part by part |
 | `make extract` | extracts OTA1 and reduces the netlist into build/extracted |
 | `make typ` | the whole modulator at tt with a -6 dBFS sine |
 | `make wake CORNER=ss_m40` | the wake-up bench at one corner; `make corners` runs all five |
@@ -366,7 +371,7 @@ The Makefile runs signoff on three quarters of the cores, because a run at
 | folder | contents |
 |---|---|
 | circuits | one SPICE subcircuit a block: bias, ota1, ota2, comparator, dac, clocking (leaf cells), int1, int2 and ishwake above them |
-| layout | OTA1's Magic script, the EXTBlock fix-up, the netlist reduction and the layout plot |
+| layout | OTA1's Magic script, the EXTBlock fix-up, the latch-up tie check, the netlist reduction and the layout plot |
 | model | the real-number SystemVerilog model and the top that drives it |
 | rtl | the test-mode counter |
 | flow | the test-mode counter's OpenROAD flow settings, constraints and timing script |
