@@ -131,7 +131,7 @@ Performance
 -----------
 
 Every figure below comes from one sign-off run, ``make check`` through the CI
-script on a clean clone of commit daad62e restricted to two cores (the report
+script on a clean clone of commit 4c48815 restricted to two cores (the report
 is build/signoff/ishwake/report.json), unless a row names another run. The
 whole-modulator rows simulate every block as transistors, with OTA1 as drawn
 (Magic's extraction of its layout, reduced by layout/merge.py) and the other
@@ -297,7 +297,7 @@ margin is the distance from the worst figure to the limit.
      - >= 72 dB
      - 62.4 dB
      - ff_m40
-     - -9.6 dB (missed at every corner, 71.8 at ss_m40)
+     - -9.6 dB (missed at every corner, 71.2 at tt)
      - model
    * - msa_stretch: largest stable sine
      - >= -2 dBFS
@@ -401,7 +401,7 @@ peaks are the integrators' largest differential outputs, at -6 dBFS and at
      - 1.00 / 0.90
    * - ss_m40
      - 1.189
-     - 71.8
+     - 71.1
      - -1.5
      - 0.27 / 0.32
      - 0.12 / 0.11
@@ -432,7 +432,7 @@ A range of 1.00 V is the end of the gain sweep, so the OTA's real range is at
 least that. At k = 0.80 (ff_m40) the loop filter is fastest and the first
 integrator swings to 0.69 V at -6 dBFS. The SNDR there is 62.4 dB, close to the
 63.7 dB that the plan's ideal loop predicted. The binding SNDR row is at the
-slow corners, where the model gives 71.8 dB (ss_m40) and 71.0 dB (ss_125) with
+slow corners, where the model gives 71.1 dB (ss_m40) and 71.0 dB (ss_125) with
 DAC1's noise current taken at the density that dac_noise measured.
 
 Test mode

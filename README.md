@@ -52,7 +52,7 @@ doc/datasheet.rst gives its ports and the whole datasheet.
 ## Results
 
 Every figure in this section comes from one sign-off run, `make check` through
-.ci/run on a clean clone of commit daad62e, restricted to two cores (report in
+.ci/run on a clean clone of commit 4c48815, restricted to two cores (report in
 build/signoff/ishwake/report.json), unless a run is named as made by hand. OTA1
 runs as drawn: Magic's extraction of build/layout/ota1.gds, reduced by
 layout/merge.py. The other blocks are schematics with estimated wire
@@ -84,7 +84,7 @@ that run's block simulations at the same corner.
 | flow_hold_slow | >= 0 ns | 0.435 ns | slow | 0.435 ns | OpenSTA, routed, 5 % derate |
 | flow_setup_fast | >= 0 ns | 12.87 ns | fast | 12.87 ns | OpenSTA, routed, 5 % derate |
 | flow_hold_fast | >= 0 ns | 0.183 ns | fast | 0.183 ns | OpenSTA, routed, 5 % derate |
-| sndr_stretch | >= 72 dB | 62.4 dB | ff_m40 | -9.6 dB (missed at every corner, 71.8 at ss_m40) | model |
+| sndr_stretch | >= 72 dB | 62.4 dB | ff_m40 | -9.6 dB (missed at every corner, 71.2 at tt) | model |
 | msa_stretch: largest stable sine | >= -2 dBFS | -2.5 dBFS | ff_m40 | -0.5 dB (missed at ff_m40 only) | model |
 
 The sign-off verdict is `SIGNOFF PASS`. Every row of the specification is met,
@@ -156,7 +156,7 @@ and the SNDR is within 6 dB of the best below it.
 | corner | k | SNDR at -6 dBFS (dB) | MSA (dBFS) | int1 peak at -6 / -2 dBFS (V) | int2 peak at -6 / -2 dBFS (V) | OTA1 / OTA2 range (V) |
 |---|---|---|---|---|---|---|
 | tt | 0.992 | 71.2 | -1.0 | 0.36 / 0.41 | 0.14 / 0.17 | 1.00 / 0.90 |
-| ss_m40 | 1.189 | 71.8 | -1.5 | 0.27 / 0.32 | 0.12 / 0.11 | 0.90 / 0.90 |
+| ss_m40 | 1.189 | 71.1 | -1.5 | 0.27 / 0.32 | 0.12 / 0.11 | 0.90 / 0.90 |
 | ss_125 | 1.224 | 71.0 | -1.5 | 0.26 / 0.31 | 0.11 / 0.10 | 0.80 / 0.79 |
 | ff_m40 | 0.797 | 62.4 | -2.5 | 0.69 / 0.75 | 0.39 / 0.64 | 1.00 / 1.00 |
 | ff_125 | 0.821 | 63.0 | -2.0 | 0.68 / 0.67 | 0.36 / 0.65 | 1.00 / 0.99 |
@@ -178,7 +178,7 @@ each, side by side, and the model at the same inputs with the same run's tt
 parameters: the densities are 0.2520, 0.5020 and 0.7461 on transistors against
 0.2520, 0.5000 and 0.7480 in the model, 0.0020 apart at most (one count in
 512), with no invalid code and no run that had to be repeated at the finer
-step. The bench took 2,629 CPU seconds, block decks and model included.
+step. The bench took 1,189 CPU seconds, block decks and model included.
 
 ### Long records against the model's spread
 
@@ -195,7 +195,9 @@ mean. The model is named suspect where a figure lies outside the 5th to 95th
 percentile or a band differs by more than 1 dB. It is not in CI.
 
 The transistor records ran by hand at c9ee96f, whose circuits and decks are
-those of daad62e (OTA1 extracted, harness of the sign-off run):
+those of daad62e (OTA1 extracted, harness of the sign-off run). They were not
+run again on OTA1's layout with the tie row between its input pair's rows
+(4c48815):
 
 | corner | figure | transistors | model 5th / 50th / 95th | place |
 |---|---|---|---|---|
@@ -338,31 +340,36 @@ are those in signoff/pending.
 ## CI time
 
 CI runs `make check` through .ci/run. The last clean-clone run, at commit
-daad62e with an empty HOME and restricted to two cores (`taskset -c 0,1`,
-signoff at -j 2), passed in 98.6 minutes, of which make check took 5,911 s,
-and took 11,303 CPU seconds (user) with 74 s of system time: the layout, the
-extraction, the model's build, the tests, both sign-off configurations and
-their five faults. That is under the 12,000 CPU seconds that keep CI inside
-120 minutes on a 2-core machine, with 21 minutes to spare there.
+4c48815 with an empty HOME and restricted to two cores (`taskset -c 0,1`,
+signoff at -j 2), passed in 44.8 minutes, of which make check took 2,685 s,
+and took 5,095 CPU seconds (user) with 44 s of system time: the layout and its
+latch-up check, the extraction, the model's build, the tests, both sign-off
+configurations and their five faults. No other job ran on the machine. The
+same decks, with OTA1's layout one tie row short, took 98.6 minutes and
+11,303 CPU seconds at daad62e on the same two cores, so the CPU seconds of a
+run on this machine follow what else its host runs by more than a factor of
+two. The larger figure is still under the 12,000 CPU seconds that keep CI
+inside 120 minutes on a 2-core machine.
 
 The modulator holds 329 MOS devices as a whole-modulator run evaluates them
 (`python3 doc/devices.py`, OTA1 extracted and every kit cell counted): bias 47,
 OTA1 and the first integrator 43, OTA2 and the second integrator 44, comparator
 27, the two DACs 64 and clocking 104. The DAC1 noise repair added four (a
 second stacked main in each bias reference and a pull-up in each DAC's wake-up
-delay), and the complementary retiming none. In that run the 30
-whole-modulator runs (five wake, typ, 20 offset samples, pd and the three agree
-runs) simulated 5,610 clocks in 9,346 CPU seconds, at 1.12 to 1.92 CPU seconds
-a clock, with no stop and so no rerun. The agree bench took 2,629 CPU seconds,
-the retiming bench 382 CPU seconds at its five corners, and each model bench
-about 110 to 150 s, almost all of it block decks.
+delay), and the complementary retiming none. In the run at 4c48815 the five
+wake runs, typ and the 20 offset samples simulated 4,063 clocks in 2,786 CPU
+seconds, at 0.63 to 1.01 CPU seconds a clock (1.12 to 1.92 at daad62e). No
+whole-modulator run stopped, so none was rerun. The agree bench took 1,189 CPU
+seconds with its block decks and model, pd 36 CPU seconds, the retiming bench
+201 CPU seconds at its five corners. Each model bench recorded 41 to 70 CPU
+seconds for its block decks and 2.6 to 3.4 for its model runs.
 
-The whole sign-off is still over the 10,000 CPU seconds that the plan set for
-30 minutes on 8 cores, and signoff/pending keeps that row with its four
-attempts. The earlier clean-clone runs on 8 cores took 39.0 minutes and 10,941
-CPU seconds (ee2a800, the best so far) and 46.1 minutes and 12,557 CPU seconds
-(fb7c4f0, the same decks): CPU seconds on this machine scatter by up to 18 %
-with what else its host runs. The run at daad62e was not repeated on 8 cores.
+The plan set 10,000 CPU seconds for 30 minutes on 8 cores. The run at 4c48815
+is under it and the one at daad62e, with the same decks, over it, so
+signoff/pending keeps that row open with its four attempts. The clean-clone
+runs on 8 cores took 39.0 minutes and 10,941 CPU seconds (ee2a800) and 46.1
+minutes and 12,557 CPU seconds (fb7c4f0, the same decks). Neither daad62e nor
+4c48815 was run on 8 cores.
 The Makefile runs signoff on three quarters of the cores, because a run at
 17e3d9f with seven jobs on eight cores took 14 % more CPU seconds.
 
